@@ -3,6 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/nagrin.toml
 CORNERS := typ slow_cold fast_hot
 BENCHES := function enc inl undershoot preamp_pm shaper_pm replica_pm testcap power
+PRINT_PENDING = echo "signoff/pending:"; cat signoff/pending
 
 .PHONY: typical test deps npn-table tests signoff pending corners lock other-order
 
@@ -31,10 +32,10 @@ signoff:
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config | tee build/signoff-$$(basename $$config .toml).log; \
 	  tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)' || status=1; \
-	done; echo "signoff/pending:"; cat signoff/pending; exit $$status
+	done; $(PRINT_PENDING); exit $$status
 
 pending:
-	@echo "signoff/pending:"; cat signoff/pending
+	@$(PRINT_PENDING)
 
 # every bench at every corner, one at a time, while designing
 corners: deps

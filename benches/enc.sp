@@ -3,7 +3,7 @@
 .param q=10f tq=1u
 .include benches/fixture.spice
 .include benches/channel.spice
-idet in vssq_w dc 0 ac 1 pwl(0 0 {tq} 0 {tq+0.2n} {q/3.8n} {tq+3.8n} {q/3.8n} {tq+4n} 0)
+.include benches/detector.spice
 
 * leakage shot noise: 2kT/(q 1nA) at every temperature, AC-coupled
 rleak in nleak 51.73meg tc1=3.3317e-3

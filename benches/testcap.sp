@@ -3,7 +3,7 @@
 .param q=20f tq=1u
 .include benches/fixture.spice
 .include benches/channel.spice
-idet in vssq_w pwl(0 0 {tq} 0 {tq+0.2n} {q/3.8n} {tq+3.8n} {q/3.8n} {tq+4n} 0)
+.include benches/detector.spice
 
 * a copy of Ct, measured at this corner
 vct ct 0 dc 0 ac 1

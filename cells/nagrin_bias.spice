@@ -69,6 +69,9 @@ xqrep crep repbase vssq vss npn13G2 Nx=2 selft=0
 * a fifth of the input device at a fifth of its current; no self-heating, as the input device
 xcrep repnet crep cap_cmim w=5.1u l=5.1u
 * Cf/5 across Rrep for the replica loop's phase
+xmrcl vss vclf crep crep sg13_hv_pmos w=16u l=0.5u ng=4 as=5.44p ad=5.44p ps=33.4u pd=33.4u
+* replica clamp, a fifth of the fold clamp and on its gate: while the replica npn is off at power-up it takes
+* the 20 uA, which would otherwise lift crep to 1.9 V and leave the collector node no DC path but the junction
 xrrep1 crep r1 vss rhigh w=0.5u l=308u
 xrrep2 r1 r2 vss rhigh w=0.5u l=308u
 xrrep3 r2 r3 vss rhigh w=0.5u l=308u

@@ -34,10 +34,11 @@ def _near(data, name, start, stop):
 
 def function(folder):
     data = measure.read_wrdata(folder / "function.txt")
-    charge_time, charge_fc = 25e-6, 10.0
+    charge_time, charge_fc = 30e-6, 10.0
     shot = _pulse_at(data, charge_time)
 
     # device voltages from the supply ramp on
+    vce = np.max([data[name] for name in ("vce", "vce_rep")])
     lv = np.max([np.abs(data[name]) for name in ("lv_gs", "lv_ds", "lv_gd")])
 
     # quiet levels just before the charge
@@ -46,7 +47,7 @@ def function(folder):
     return {
         "gain_mv_per_fc": measure.charge_gain_mv_per_fc(shot.amplitude, charge_fc),
         "peaking_ns": shot.peaking_time * 1e9,
-        "vce_peak_v": float(np.max(data["vce"])),
+        "vce_peak_v": float(vce),
         "lv_peak_v": float(lv),
         "hz_dc_v": float(np.mean(_near(data, "hz", charge_time - BASELINE_S, before))),
         "sink_headroom_v": float(np.mean(_near(data, "headroom", charge_time - BASELINE_S, before))),

@@ -72,23 +72,27 @@ def supply_ramp(t):
 
 FUNCTION_GAIN_V = 0.2456
 VREF_SLOPE_V_PER_S = -350.0
-LV_TIMES_S = (0.6e-6, 3.1e-6, 25.05e-6)
+LV_TIMES_S = (0.6e-6, 3.1e-6, 30.05e-6)
 
 
-def write_function(folder, vce_peaks=(1.35, 1.25), lv_peaks=(1.31, 1.38, -1.45)):
-    t = time_grid((0, 24.00037e-6, 10e-9), (24.00037e-6, 25.40037e-6, 1e-9))
+def write_function(folder, vce_peaks=(1.35, 1.25), lv_peaks=(1.31, 1.38, -1.45), replica_peak=1.30):
+    t = time_grid((0, 29.00037e-6, 10e-9), (29.00037e-6, 30.40037e-6, 1e-9))
     ramp = supply_ramp(t)
-    start = 25e-6 + CENTROID_S
+    start = 30e-6 + CENTROID_S
     after = t > start
 
     # build the output pulse and the slow vref drift
     out = 0.62 * ramp + cr_rc2(t, start, FUNCTION_GAIN_V)
-    vref = 1.1 * ramp + VREF_SLOPE_V_PER_S * (t - 20e-6) + 5e-3 * after
+    vref = 1.1 * ramp + VREF_SLOPE_V_PER_S * (t - 25e-6) + 5e-3 * after
 
     # add one vce bump on the ramp and one after the charge
     vce = 1.15 * ramp
     vce[plateau(t, 0.6e-6)] = vce_peaks[0]
-    vce[plateau(t, 25.1e-6)] = vce_peaks[1]
+    vce[plateau(t, 30.1e-6)] = vce_peaks[1]
+
+    # give the replica npn its own bump at power-up
+    vce_rep = 0.95 * ramp
+    vce_rep[plateau(t, 3.6e-6)] = replica_peak
 
     # give each lv pair its own peak time
     lv = {}
@@ -97,14 +101,14 @@ def write_function(folder, vce_peaks=(1.35, 1.25), lv_peaks=(1.31, 1.38, -1.45))
         lv[name][plateau(t, center)] = peak
 
     # set quiet levels apart from the rest of the run
-    quiet = (t >= 24.2e-6) & (t <= 25e-6)
+    quiet = (t >= 29.2e-6) & (t <= 30e-6)
     headroom = np.where(quiet, 0.16, 0.3 * ramp)
     headroom[after] = 0.05
     hz = np.where(quiet, 0.40, 0.7 * ramp)
     hz[after] = 0.9
 
     write_wrdata(folder / "function.txt", "time", t,
-                 {"v(out)": out, "vref": vref, "vce": vce, **lv, "headroom": headroom, "hz": hz})
+                 {"v(out)": out, "vref": vref, "vce": vce, "vce_rep": vce_rep, **lv, "headroom": headroom, "hz": hz})
 
 
 def test_function_figures(tmp_path):
@@ -128,6 +132,14 @@ def test_function_vce_peak(tmp_path, vce_peaks):
     result = post.function(tmp_path)["vce_peak_v"]
     print(f"vce bumps {vce_peaks}: vce_peak_v = {result}")
     assert result == pytest.approx(max(vce_peaks), rel=1e-7)
+
+
+@pytest.mark.parametrize("replica_peak", [1.42, 1.28])
+def test_function_vce_peak_of_both_npns(tmp_path, replica_peak):
+    write_function(tmp_path, vce_peaks=(1.35, 1.25), replica_peak=replica_peak)
+    result = post.function(tmp_path)["vce_peak_v"]
+    print(f"input npn 1.35 V, replica npn {replica_peak} V: vce_peak_v = {result}")
+    assert result == pytest.approx(max(1.35, replica_peak), rel=1e-7)
 
 
 @pytest.mark.parametrize("sign", [1, -1])

@@ -28,7 +28,17 @@ The bias lines of the fold source (12.5x mirror) and the sink (2.5x mirror) carr
 
 ## Operating point lost
 
-Decks that start from a DC operating point stopped with "Transient op failed", at a different corner after each small change to the circuit. A chain of 50 short rhigh devices in the replica's feedback resistor made the matrix singular at 25 nA, so Rrep is now five 10-unit lengths and each gate filter one device. The kit's resistor models have internal nodes that need a path of their own, which `rshunt=1e14` gives (10 fA at 1 V). The npns have self-heating off (selft=0): they dissipate 0.1 mW and 17 uW and would heat by about 0.14 K. Four runs still fail. The attempts and their results are recorded under doc/attempts.
+Decks that start from a DC operating point stopped with "Transient op failed", at a different corner after each small change to the circuit, and others reached their operating point only through ngspice's default transient fallback. A chain of 50 short rhigh devices in the replica's feedback resistor made the matrix singular at 25 nA, so Rrep became five 10-unit lengths and each gate filter one device, and the npns have self-heating off (selft=0, 0.1 mW and 17 uW, about 0.14 K). Four runs still failed after that.
+
+The cause was the vref replica's collector node. The replica npn takes 20 uA from a PMOS cascode source, and its base is fed from its own collector through Rrep (5 MΩ). While a Newton iterate has the npn off, that node has no DC path but the junction and gmin, so a step can throw it far outside any real level. The failing runs log the resistor models' warning that an internal node is above vmax (9.9e9 V), then NaN on every node and "trouble with" the replica npn. In a scratch copy of the enc deck, run for its DC operating point alone at the three locked corners and at 0.3, 0.7 and 1.1 K above each, the same circuit found all 12 operating points with an ideal voltage in place of the replica, and also with Rrep as one ideal resistor, against 7 of 12 as it stood. That pointed at the replica's collector node. A clamp PMOS on that node (see the next entry) gives it a path of its own. The rshunt option that had been added for the resistor models' internal nodes is no longer needed and was removed.
+
+## Replica npn at 1.94 V at power-up
+
+The vce_peak figure was taken on the input device alone. On the first cut the replica npn's collector rode up on its 20 uA source after iref arrived, while its base was still charging through Rrep, and its VCE peaked at 1.80 V at typical, 1.94 V at slow_cold and 1.65 V at fast_hot (function bench with the replica's VCE saved), over the npn13G2's 1.4 V BVceo minimum. A clamp PMOS now sits on the replica's collector, a fifth of the fold clamp in its own n-well on the fold clamp's gate, as the fold clamp does for the input device. The replica npn now peaks at 1.17, 1.29 and 1.01 V, and the function bench's vce_peak is the higher of the two npns. In operation the clamp carries 68 nA at typical, 14 nA at slow_cold and 182 nA at fast_hot (DC operating point of the enc deck), under 1% of the replica's current.
+
+## vref not settled at the function bench's charge
+
+With the replica clamped at power-up, vref charged a little later and its change over the microsecond before the charge read 1.003 mV at slow_cold, over the 1 mV row. The vref filter's time constant is 3.9 us there (400k rppd and 8 pF at the wcs corners), and the charge came 22 us after iref. The charge now comes at 30 us, 27 us after iref, and the figure is 0.28 mV at slow_cold (function bench).
 
 ## Second integrator bent the gain by 4% at 40 fC
 

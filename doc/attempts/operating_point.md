@@ -1,8 +1,8 @@
 # Operating point of the DC-start decks
 
-Every bench but `function` starts from a DC operating point. In 4 of the 27 bench and corner runs ngspice does not find one: `enc` and `testcap` at typical, and `preamp_pm` and `shaper_pm` at slow_cold. The runs that fail change from one small circuit change to the next, but are the same on every repeat of the same files (one deck run six times failed six times). The npn13G2 models report "The temperature limiting function received NaN", and the runs end with "trouble with" the replica npn.
+Every bench but `function` starts from a DC operating point. On the first cut, 4 of the 27 bench and corner runs found none (`enc` and `testcap` at typical, `preamp_pm` and `shaper_pm` at slow_cold), and others reached theirs only through ngspice's default transient fallback. The runs that failed changed from one small circuit change to the next, but were the same on every repeat of the same files. The npn13G2 models reported "The temperature limiting function received NaN", and the runs ended with "trouble with" the replica npn.
 
-Each attempt below was run as `signoff sim signoff/nagrin.toml BENCH --corner CORNER`, or on a copy of a failing run's deck.
+Attempts 1 to 8 were run as `signoff sim signoff/nagrin.toml BENCH --corner CORNER`, or on a copy of a failing run's deck.
 
 | Attempt | What was changed | Result |
 |---|---|---|
@@ -15,4 +15,26 @@ Each attempt below was run as `signoff sim signoff/nagrin.toml BENCH --corner CO
 | 7 | Thevenin reference and leakage sources with the supply ramp of attempt 3, and 100 fF on the replica collector | transient decks converged, every AC and noise deck failed; removed |
 | 8 | npn self-heating back on with attempt 5 | enc at typical converged, three others still failed; not kept |
 
-The state of attempts 2, 4 and 5 is the one in the project. The four runs stand on the pending list. A next attempt should give the analyses their operating point from a power-up transient of the same deck, the way the `function` bench reaches it at every corner, for example by writing the node voltages of a DC sweep of the supply as `.nodeset` lines for a second pass.
+Attempts 9 to 14 were run on a scratch copy of the enc deck's netlist, for its DC operating point alone (`op`), at the three locked corners and at 0.3, 0.7 and 1.1 K above each, so 12 runs each. A run counts when ngspice reaches the operating point by Newton or gmin stepping, without its transient fallback. The first cut found 7 of the 12 (typical 3 of 4, slow_cold none, fast_hot 4 of 4).
+
+| Attempt | What was changed | Result |
+|---|---|---|
+| 9 | an ideal voltage in place of the replica (diagnosis only) | 12 of 12 |
+| 10 | Rrep as one ideal 5 MΩ resistor (diagnosis only) | 12 of 12 |
+| 11 | Rrep as fifty 100k rhigh units, or as one 5 MΩ rhigh | 4 and 10 of 12; not kept |
+| 12 | replica at Nx=10 and 100 uA, with Rrep = Rf as ten 100k units | 9 of 12, slow_cold still failing; not kept |
+| 13 | an ideal 4 MΩ resistor from the replica's collector to vssq (diagnosis only) | 8 of 12; not kept |
+| 14 | a 2u/1u clamp PMOS on the replica's collector, on the fold clamp's gate | 12 of 12; kept, as 16u/0.5u in its own n-well |
+
+Attempts 9 and 10 located the fault in the replica's collector node, which has no DC path but the npn's junction while an iterate has the npn off (design failures, "Operating point lost"). Attempt 14 is in the project, and the rshunt option of attempt 5 was removed with it.
+
+The clamp as it stands in the project was then checked on the netlists of six decks (enc, preamp_pm at 2 pF, shaper_pm, testcap, replica_pm and inl) with the same operating-point-only scan:
+
+| Scan | Runs | Found |
+|---|---|---|
+| six decks, three corners, 0, +0.3, +0.7, +1.1 and −0.5 K, with rshunt | 90 | 90 |
+| six decks, three corners, 0, +0.3, +0.7 and −0.5 K, without rshunt | 72 | 72 |
+| enc and preamp_pm, mismatch seeds 1 to 12, three corners, with rshunt | 72 | 72 |
+| enc, preamp_pm and shaper_pm, mismatch seeds 1 to 10, three corners, without rshunt | 90 | 90 |
+
+Every bench was then run at every locked corner with `signoff sim signoff/nagrin.toml BENCH --corner CORNER`, the undershoot bench with its 10 mismatch samples at each corner. No run log holds "Transient op started", and `signoff run signoff/nagrin.toml` notes no transient fallback.
