@@ -5,24 +5,39 @@ CORNERS := typ slow_cold fast_hot
 BENCHES := function enc inl undershoot preamp_pm shaper_pm replica_pm testcap power
 PRINT_PENDING = echo "signoff/pending:"; cat signoff/pending
 
-.PHONY: typical test deps npn-table tests signoff pending corners lock other-order
+.PHONY: typical test deps npn-table gds rules tests signoff pending corners lock other-order crossings layout-plot
 
 # main job: every bench at the typical corner
-typical: deps
+typical: deps gds
 	@status=0; for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner typ || status=1; done; exit $$status
 
 # CI: build, unit tests, the whole sign-off, the pending list
-test: deps npn-table tests signoff
+test: deps npn-table gds rules tests signoff
 
 deps:
 	@command -v ngspice >/dev/null || { echo "ngspice is missing"; exit 1; }
 	@command -v signoff >/dev/null || { echo "signoff is missing"; exit 1; }
+	@command -v klayout >/dev/null || { echo "klayout is missing"; exit 1; }
 	@test -d "$(PDK_ROOT)/ihp-sg13g2" || { echo "PDK_ROOT has no ihp-sg13g2"; exit 1; }
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
 npn-table:
 	$(PYTHON) -m nagrin.npn_table --nx 10 --out build/npn
 	$(PYTHON) -m nagrin.enc_opt build/npn
+
+# drawn preamplifier, built from its script and never committed
+KLAYOUT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+gds:
+	@mkdir -p build/gds
+	$(KLAYOUT) -r layout/nagrin_preamp.py -rd out=build/gds/nagrin_preamp.gds
+
+# the project's own measure of LU.b and the wide-metal spacing rules on the built preamplifier
+rules: gds
+	$(PYTHON) layout/rules.py build/gds/nagrin_preamp.gds --cell nagrin_preamp
+
+# the committed layout picture, remade by hand after a redraw
+layout-plot: gds
+	$(KLAYOUT) -r layout/plot_layout.py -rd gds=build/gds/nagrin_preamp.gds -rd png=doc/nagrin_preamp_layout.png
 
 tests:
 	$(PYTHON) -m pytest -v tests
@@ -38,13 +53,23 @@ pending:
 	@$(PRINT_PENDING)
 
 # every bench at every corner, one at a time, while designing
-corners: deps
+corners: deps gds
 	@status=0; for corner in $(CORNERS); do for bench in $(BENCHES); do \
 	  signoff sim $(CONFIG) $$bench --corner $$corner || status=1; done; done; exit $$status
 
 # the supply ramp with iref present first, at each corner (outside CI)
-other-order: deps
+other-order: deps gds
 	@for corner in $(CORNERS); do signoff sim $(CONFIG) function_iref_first --corner $$corner || exit 1; done
+
+# each block's shortest bench at the crossings of the ranges and two slow-npn hot cases (outside CI); one job per bench
+CROSSINGS := slow_cold ff_hot_low ss_fastrc_low ss_fastrc_high ff_slowrc_low ff_slowrc_high tt_slowhbt_hot ff_slowall_hot
+CROSSING_BENCHES := function inl preamp_pm shaper_pm replica_pm
+crossings: deps gds
+	@mkdir -p build/crossings
+	@for bench in $(CROSSING_BENCHES); do ( for corner in $(CROSSINGS); do \
+	  signoff sim benches/crossings.toml $$bench --corner $$corner > build/crossings/$$bench-$$corner.log 2>&1 \
+	    || echo "$$bench at $$corner: a row missed or a run failed"; done ) & done; wait
+	@grep -H " = " build/crossings/*.log
 
 # copy the locked limits from the shared tree (never run by CI)
 lock:

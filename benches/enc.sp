@@ -16,6 +16,7 @@ noise v(out) idet dec 20 10 2g
 setplot noise1
 wrdata enc_noise.txt onoise_spectrum
 tran 0.2n 1.6u 0 2n
-wrdata enc_pulse.txt v(out)
+let vref = v(xch.xcore.vref)
+wrdata enc_pulse.txt v(out) vref
 .endc
 .end

@@ -9,8 +9,9 @@ rvss vss_w 0 0.1
 lvssq vssq vssq_w 1n
 rvssq vssq_w 0 0.1
 
-* reference current, 10 MEG and 1 pF of source impedance
-iiref 0 iref pwl(0 {iref0} {iref_on} {iref0} {iref_on+100n} 10u)
+* reference current, PTAT: 10 uA at 27 C, with 10 MEG and 1 pF of source impedance
+vion ion 0 pwl(0 {iref0/10u} {iref_on} {iref0/10u} {iref_on+100n} 1)
+biref 0 iref i = 10u * (temper + 273.15) / 300.15 * v(ion)
 riref iref 0 10meg
 ciref iref 0 1p
 

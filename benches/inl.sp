@@ -11,11 +11,12 @@ idet6 in vssq_w pulse(0 {20f/4n} 16u 0.2n 0.2n 3.8n 1)
 idet7 in vssq_w pulse(0 {30f/4n} 19u 0.2n 0.2n 3.8n 1)
 idet8 in vssq_w pulse(0 {40f/4n} 22u 0.2n 0.2n 3.8n 1)
 
-.save v(out)
+.save v(out) v(xch.xcore.vref)
 .control
 set wr_singlescale
 set wr_vecnames
 tran 0.5n 22.5u 0 2n
-wrdata inl.txt v(out)
+let vref = v(xch.xcore.vref)
+wrdata inl.txt v(out) vref
 .endc
 .end

@@ -4,14 +4,15 @@
 .include benches/channel.spice
 idet in vssq_w 0
 
-.save v(vdd_b) i(vsup) @iiref[current]
+.save v(vdd_b) i(vsup) @biref[i] v(out) v(xch.xcore.vref)
 .control
 set wr_singlescale
 set wr_vecnames
 tran 1n 2u 0 10n
 let supply = -i(vsup)
 let vsupply = v(vdd_b)
-let reference = @iiref[current]
-wrdata power.txt supply vsupply reference
+let reference = @biref[i]
+let vref = v(xch.xcore.vref)
+wrdata power.txt supply vsupply reference v(out) vref
 .endc
 .end

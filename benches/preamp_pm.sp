@@ -23,5 +23,10 @@ alter @vipre[acmag]=0
 alter @iipre[acmag]=1
 ac dec 40 1k 10g
 wrdata preamp_pm_i.txt v(prefb) i(vipre)
+
+* drift from the operating point
+tran 2n 1u 0 10n
+let vref = v(xcore.vref)
+wrdata preamp_pm_drift.txt v(out) vref
 .endc
 .end

@@ -23,5 +23,10 @@ alter @virep[acmag]=0
 alter @iirep[acmag]=1
 ac dec 40 10 10g
 wrdata replica_pm_i.txt v(repbase) i(virep)
+
+* drift from the operating point
+tran 2n 1u 0 10n
+let vref = v(xcore.vref)
+wrdata replica_pm_drift.txt v(out) vref
 .endc
 .end

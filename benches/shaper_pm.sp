@@ -42,5 +42,10 @@ alter @viout[acmag]=0
 alter @iiout[acmag]=1
 ac dec 40 1k 10g
 wrdata buffer_pm_i.txt v(outfb) i(viout)
+
+* drift from the operating point
+tran 2n 1u 0 10n
+let vref = v(xcore.vref)
+wrdata shaper_pm_drift.txt v(out) vref
 .endc
 .end

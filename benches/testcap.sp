@@ -5,18 +5,23 @@
 .include benches/channel.spice
 .include benches/detector.spice
 
-* a copy of Ct, measured at this corner
-vct ct 0 dc 0 ac 1
-xctcopy ct 0 cap_cmim w=3.6u l=3.6u
+* Ct as drawn, measured at this corner: a second preamplifier on the same supplies and bias lines,
+* driven at cal with its input held, because the drawn wiring couples cal to in beside the 20 fF
+vctcal ctcal 0 dc 0 ac 1
+vct ctin 0 dc 0
+xctcopy ctin ctcal ctout ctout vdd vss vssq xch.xcore.vsrc xch.xcore.vbp xch.xcore.vsink xch.xcore.vcasc
++ xch.xcore.vclf xch.xcore.vlim nagrin_preamp
 
-.save v(out) v(cal) i(vct)
+.save v(out) v(xch.xcore.vref) v(cal) i(vct)
 .control
 set wr_singlescale
 set wr_vecnames
+alter @idet[acmag]=0
 ac lin 1 1meg 1meg
 let ct_f = abs(i(vct)) / (2 * pi * 1e6)
 wrdata testcap_ct.txt ct_f
 tran 0.5n 5u 0 2n
-wrdata testcap.txt v(out) v(cal)
+let vref = v(xch.xcore.vref)
+wrdata testcap.txt v(out) vref v(cal)
 .endc
 .end

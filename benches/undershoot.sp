@@ -5,11 +5,12 @@
 .include benches/channel.spice
 .include benches/detector.spice
 
-.save v(out)
+.save v(out) v(xch.xcore.vref)
 .control
 set wr_singlescale
 set wr_vecnames
 tran 0.5n 2.2u 0 2n
-wrdata undershoot.txt v(out)
+let vref = v(xch.xcore.vref)
+wrdata undershoot.txt v(out) vref
 .endc
 .end

@@ -17,14 +17,16 @@ xmp0 pd0 pd0 vbp vdd sg13_hv_pmos w=8u l=2u ng=2 as=2.72p ad=2.72p ps=16.7u pd=1
 xmp0c vbp vbp vdd vdd sg13_hv_pmos w=8u l=2u ng=2 as=2.72p ad=2.72p ps=16.7u pd=16.7u
 * pd0 is the PMOS cascode gate, vbp the mirror gate
 
-* PMOS outputs to the amplifiers, 10 uA, and 20 uA for the second integrator
+* PMOS outputs to the amplifiers: 10 uA, 20 uA for the second integrator, 15 uA for the buffer
 xmp1 pc1 vbp vdd vdd sg13_hv_pmos w=8u l=2u ng=2 as=2.72p ad=2.72p ps=16.7u pd=16.7u
 xmp1c ib1 pd0 pc1 vdd sg13_hv_pmos w=8u l=2u ng=2 as=2.72p ad=2.72p ps=16.7u pd=16.7u
 xmp2 pc2 vbp vdd vdd sg13_hv_pmos w=16u l=2u ng=4 as=5.44p ad=5.44p ps=33.4u pd=33.4u
 xmp2c ib2 pd0 pc2 vdd sg13_hv_pmos w=16u l=2u ng=4 as=5.44p ad=5.44p ps=33.4u pd=33.4u
 * twice the current: the second integrator makes the whole 1 V swing, and at 10 uA its slew bent the gain by 4% at 40 fC
-xmp3 pc3 vbp vdd vdd sg13_hv_pmos w=8u l=2u ng=2 as=2.72p ad=2.72p ps=16.7u pd=16.7u
-xmp3c ib3 pd0 pc3 vdd sg13_hv_pmos w=8u l=2u ng=2 as=2.72p ad=2.72p ps=16.7u pd=16.7u
+xmp3 pc3 vbp vdd vdd sg13_hv_pmos w=12u l=2u ng=3 as=4.08p ad=4.08p ps=25.05u pd=25.05u
+xmp3c ib3 pd0 pc3 vdd sg13_hv_pmos w=12u l=2u ng=3 as=4.08p ad=4.08p ps=25.05u pd=25.05u
+* 15 uA for the buffer: at 10 uA its pull-up slewed on 40 fC at the cold fast-passive crossing (INL 2.6 %),
+* and at 20 uA its phase margin fell to 50 degrees
 
 * degenerated source reference, 10 uA
 xmsref vsrcd vsrcd sref vdd sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.7u pd=8.7u
@@ -49,22 +51,29 @@ xcfsnk vsink vss cap_cmim w=51.6u l=51.6u
 * fold cascode and fold clamp gates, 10 uA
 xmp5 pc5 vbp vdd vdd sg13_hv_pmos w=8u l=2u ng=2 as=2.72p ad=2.72p ps=16.7u pd=16.7u
 xmp5c vclf pd0 pc5 vdd sg13_hv_pmos w=8u l=2u ng=2 as=2.72p ad=2.72p ps=16.7u pd=16.7u
-xrclf vclf vcasc vss rppd w=2u l=115u
-* 15k: the clamp gate 0.15 V above the cascode gate
+xrclf vclf vcasc vss rppd w=2u l=153u
+* 20k: the clamp gate 0.2 V above the cascode gate, so the clamp carries 1.1 to 2.6 uA in operation, not 2 to 8 uA
+xcclf vclf vcasc cap_cmim w=81.6u l=81.6u
+* 10 pF across it: the resistor's noise would reach the fold node through the clamp
 xrcasc vcasc vss vss rppd w=2u l=191u
 * 25k: 0.25 V, so the fold node sits one cascode VSG above it
 
-* out limiter gate, 10 uA
+* out limiter gate, 10 uA into the replica's collector
 xmp6 pc6 vbp vdd vdd sg13_hv_pmos w=8u l=2u ng=2 as=2.72p ad=2.72p ps=16.7u pd=16.7u
-xmp6c vlim pd0 pc6 vdd sg13_hv_pmos w=8u l=2u ng=2 as=2.72p ad=2.72p ps=16.7u pd=16.7u
-xmlref vlim vlim slim vss sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7u
-* the limiter at 1/15 of its current, so the limit sits at the resistor's 1.3 V
-xrlim slim vss vss rppd w=2u l=1000u
-* 130k
+xmp6c vlimd pd0 pc6 vdd sg13_hv_pmos w=8u l=2u ng=2 as=2.72p ad=2.72p ps=16.7u pd=16.7u
+xmlref vlimd vlimd slim vss sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7u
+* the limiter's current density, so out stops at slim
+xrlim slim crep vss rppd w=2u l=326u
+* 42k: slim 0.42 V (27 C) above crep, pre's rest level with the base current in Rf, on any npn current gain
+* A level of its own (an absolute 1.3 V, then 1.6 VBE) was reached by the 40 fC top at some corners.
+xrlf vlimd vlim vss rhigh w=0.5u l=123u
+xclf vlim vss cap_cmim w=57.7u l=57.7u
+* 400k and 5 pF, 2 us: crep sits at its clamp's level for about a microsecond while the replica's base
+* charges through Rrep, and the limit must not follow it up
 
-* vref replica, 20 uA at the preamplifier's current density
-xmp7 pc7 vbp vdd vdd sg13_hv_pmos w=16u l=2u ng=4 as=5.44p ad=5.44p ps=33.4u pd=33.4u
-xmp7c crep pd0 pc7 vdd sg13_hv_pmos w=16u l=2u ng=4 as=5.44p ad=5.44p ps=33.4u pd=33.4u
+* vref replica, 20 uA at the preamplifier's current density: 10 uA here and the limiter's 10 uA
+xmp7 pc7 vbp vdd vdd sg13_hv_pmos w=8u l=2u ng=2 as=2.72p ad=2.72p ps=16.7u pd=16.7u
+xmp7c crep pd0 pc7 vdd sg13_hv_pmos w=8u l=2u ng=2 as=2.72p ad=2.72p ps=16.7u pd=16.7u
 xqrep crep repbase vssq vss npn13G2 Nx=2 selft=0
 * a fifth of the input device at a fifth of its current; no self-heating, as the input device
 xcrep repnet crep cap_cmim w=5.1u l=5.1u

@@ -17,9 +17,7 @@ xint2 int1 int2 int2fb vref ib2 vdd vss nagrin_integrator2
 * output buffer
 xbuf int2 out outfb ib3 vdd vss nagrin_buffer
 
-* estimated wire loads
-cw_in in vss 30f
-cw_pre pre vss 40f
+* estimated wire loads of the blocks not drawn yet; the preamplifier's come from its extraction
 cw_x x vss 20f
 cw_sum1 sum1 vss 15f
 cw_int1 int1 vss 30f

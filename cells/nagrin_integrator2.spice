@@ -9,8 +9,8 @@ xrin in sum vss rppd w=1u l=38u
 xa vref sum out ib vdd vss nagrin_ota
 
 * feedback pole, fb joined to out at the level above
-xrf fb sum vss rppd w=1u l=211u
-* 54.6k: gain 5.5 over the 9.9k, a ratio of like resistors
-xcf sum fb cap_cmim w=11.3u l=11.3u
-* 0.19 pF: 10.5 ns with the 54.6k
+xrf fb sum vss rppd w=1u l=239.3u
+* 61.9k: gain 6.2 over the 9.9k, a ratio of like resistors
+xcf sum fb cap_cmim w=12.46u l=12.46u
+* 0.233 pF: 14.4 ns with the 61.9k
 .ends nagrin_integrator2

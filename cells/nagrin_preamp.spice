@@ -27,12 +27,15 @@ xrsink ssink vss vss rppd w=2u l=30.4u
 * 4k: 0.1 V of degeneration only
 
 * follower, 150 uA
-xmfol vss hz out out sg13_lv_pmos w=96u l=0.2u ng=24 as=32.6p ad=32.6p ps=192.7u pd=192.7u
+xmfol fd hz out out sg13_lv_pmos w=96u l=0.2u ng=24 as=32.6p ad=32.6p ps=192.7u pd=192.7u
 * lv in its own n-well, wide: VSG near 0.4 V keeps the high-impedance node above the sink's compliance
+xrfd fd vss vss rppd w=2u l=15.5u
+* 2k in the drain: 0.23 to 0.36 V off the lv follower's VDS, which otherwise carries pre's whole level
 xmfs fs vbp vdd vdd sg13_hv_pmos w=120u l=2u ng=24 as=40.8p ad=40.8p ps=241u pd=241u
 * 15 x the bias mirror (8u/2u)
 xmlim fs vlim out vss sg13_hv_nmos w=30u l=0.5u ng=6 as=10.2p ad=10.2p ps=60.7u pd=60.7u
-* out limiter: cuts the follower's source off above about 1.3 V, so the lv follower stays under 1.5 V at power-up
+* out limiter: cuts the follower's source off above slim (the vref replica's collector plus 0.42 V), so the lv
+* follower stays under 1.5 V at power-up while the npn is off
 
 * compensation
 xcc hz vss cap_cmim w=23u l=23u

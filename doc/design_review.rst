@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan of the channel was reviewed before design work by reviewers who had no part in it. The table keeps each finding, its fix and the bench, row or run that covers it. Rows R1 to R7 are the findings of that review, and rows R8 to R13 those of the review of the first cut. Rows C1 to C4 are the cases of a second reading of the plan, each kept where it held. Rows A1 to A4 are changes that the first cut made to the plan. They are listed with the run that shows them, and have not yet had a review of their own.
+The plan of the channel was reviewed before design work by reviewers who had no part in it. The table keeps each finding, its fix and the bench, row or run that covers it. Rows R1 to R7 are the findings of that review, and rows R8 to R13 those of the review of the first cut. Rows C1 to C4 are the cases of a second reading of the plan, each kept where it held. Rows A1 to A4 are changes that the first cut made to the plan, listed with the run that shows them. Rows A5 to A9 are the changes made at the crossings, and rows B1 to B5 the findings of the review of the changed bias scheme (A5 to A8), by a reviewer who had no part in it and read only the specification and the changed plan. A9 and the replica-referenced limiter of B1 came after that review, as its fixes, and have had no review of their own.
 
-Figures are from ``signoff sim signoff/nagrin.toml BENCH --corner CORNER`` on the schematic, one bench at one corner, as listed in the README's table of results.
+Figures are from ``signoff sim signoff/nagrin.toml BENCH --corner CORNER``, one bench at one corner, on the extracted preamplifier, as listed in the README's table of results, unless a row says otherwise. Crossing figures are from ``make crossings`` (``signoff sim benches/crossings.toml BENCH --corner CORNER``).
 
 .. list-table::
    :header-rows: 1
@@ -42,8 +42,8 @@ Figures are from ``signoff sim signoff/nagrin.toml BENCH --corner CORNER`` on th
    * - R6
      - The ENC row binds on the extracted preamplifier, but the plan measured it on the schematic.
      - would mislabel the enc figure
-     - Not fixed yet: the preamplifier is not drawn. The ``enc`` figure is labelled "schematic".
-     - ``enc`` row; the drawn preamplifier is on the pending list
+     - The preamplifier is drawn by ``layout/nagrin_preamp.py``, and ``signoff/nagrin.toml`` gives it its layout key, so every channel bench simulates its extraction. Its own configuration, ``signoff/preamp.toml``, judges DRC, LVS and ``preamp_gain``.
+     - ``enc`` row on the extracted preamplifier (349 to 443 e); ``signoff run signoff/preamp.toml``
    * - R7
      - vref settles with a 19 us time constant at slow_cold, so a short ``function`` bench measures an unsettled baseline.
      - a false figure or CPU time
@@ -52,33 +52,33 @@ Figures are from ``signoff sim signoff/nagrin.toml BENCH --corner CORNER`` on th
    * - R8
      - Seven benches reached some operating points only through ngspice's default transient fallback, and four runs found none. The replica npn's model returned NaN during stepping.
      - every figure of a fallback run is wrong without an error
-     - The cause was the replica's collector node, which has no DC path but the npn's junction while an iterate has the npn off (see A4). The clamp of A4 gives it one, and the rshunt option was removed. The short transient from each DC-start bench's operating point with a drift row of its own is not built yet and is on the pending list (``op_drift``).
-     - every bench at every corner, the undershoot bench with its 10 mismatch samples at each, by ``signoff sim``, with no "Transient op started" in any run log; the operating-point scans of the attempts record
+     - The cause was the replica's collector node, which has no DC path but the npn's junction while an iterate has the npn off (see A4). The clamp of A4 gives it one, and the rshunt option was removed. Each DC-start bench runs a transient from its operating point and prints how far out and vref move over its first 0.9 us.
+     - rows ``op_drift_BENCH`` of the project's own, at most 1 mV (at most 4.6 uV); every bench at every corner and crossing, the undershoot bench with its 10 mismatch samples at each, with no "Transient op started" in any run log
    * - R9
      - The planted fault rpz_one_unit was caught only at slow_cold, in a fallback run (0.527 %).
      - a fault caught by a measurement error
-     - Rejudged on DC operating points: 0.107 % at typ, 0.500 % at slow_cold and 0.005 % at fast_hot. It is caught at slow_cold alone, where it reads 0.5003 % against the 0.5 % limit, so it is kept and its margin is thin.
+     - Rejudged on DC operating points. With the channel as it now stands it reads 0.127 % at typ, 0.640 % at slow_cold and 0.006 % at fast_hot, so it is caught at slow_cold.
      - faults check of ``signoff run``
    * - R10
      - The peaking time at the crossing of ss with bcs passives at -40 C and 3.0 V is 37.7 ns, under 40 ns.
      - blocks peaking_time at a crossing
-     - Not fixed yet. The crossings are on the pending list (``crossings``).
-     - crossings run, not run yet
+     - The reference current is PTAT (A5), so the npn's gm holds still with temperature, and the integrator capacitors centre the peaking time (A9). The attempts are recorded in doc/attempts/crossings.md.
+     - ``peaking_time`` row at every corner (41.4 to 58.2 ns); crossings table below (42.0 to 54.8 ns)
    * - R11
      - The out limiter's level is absolute, so at bcs and -40 C a 40 fC step reaches it and bends INL.
      - INL at a crossing
-     - Not fixed yet (``crossings``).
-     - ``inl`` and ``lv_peak`` at the crossings, not run yet
+     - The limit now sits 0.42 V above the vref replica's collector (A6 and B1).
+     - ``inl`` and ``lv_peak`` rows and the crossings table (INL at most 0.45 % at ss_fastrc_low)
    * - R12
      - The fold clamp is not off in operation: it carries 2 to 8 uA of the fold source's current.
      - ENC and baseline margin
-     - Not fixed yet. The fold clamp carries 4.7 uA at typical, 2.2 uA at slow_cold and 8.0 uA at fast_hot (DC operating point of the enc deck).
-     - ``enc``; a printed clamp current is not built yet
+     - The clamp gate sits 0.2 V above the cascode gate with 10 pF across its 20k (A7). It now carries 1.59 uA at typ, 1.06 uA at slow_cold and 2.59 uA at fast_hot, from 4.7, 2.2 and 8.0 uA. ``vce_peak`` rose to at most 1.23 V.
+     - ``clamp_ua`` of the ``function`` bench; ``enc`` row (401 e at typ, from 426 e)
    * - R13
      - The output buffer's pull-up slews near 50 V/us, and a 40 fC pulse needs up to 61 V/us at the fastest crossing.
      - INL at the fast crossing
-     - Not fixed yet (``crossings``).
-     - ``inl`` at the crossings, not run yet
+     - The buffer runs at 15 uA (A8). At 10 uA INL was 2.58 % at ss_fastrc_low, and at 20 uA the buffer's phase margin fell to 50.2 degrees at typ.
+     - ``inl`` at the crossings (at most 0.45 %); ``buffer_pm`` (at least 60.5 degrees, 56.3 degrees at ff_slowrc_high)
    * - C1
      - Rd returned its pulse current to the unbuffered, filtered vref, which then moved by tens of mV and left a microsecond tail.
      - blocks undershoot
@@ -119,13 +119,164 @@ Figures are from ``signoff sim signoff/nagrin.toml BENCH --corner CORNER`` on th
      - breaks a requirement at power-up
      - A clamp PMOS on the replica's collector, a fifth of the fold clamp in its own n-well on the fold clamp's gate. It carries 14 to 182 nA in operation. ``vce_peak`` is the higher of the two npns.
      - ``vce_peak`` row at every corner (replica npn 1.01 to 1.29 V); planted fault replica_clamp_left_out, caught at every corner
+   * - A5
+     - With a constant reference the peaking time spanned 36.7 to 56.2 ns over the corners and crossings, a ratio of 1.53 against the window's 1.5.
+     - blocks peaking_time at a crossing
+     - iref is PTAT, 10 uA at 27 C, and every bias current with it. With a reference that carries an rppd resistor's corner the ratio stayed 1.53, and an exact PTAT reference gave 1.39, so the reference must be trimmed (B3).
+     - ``peaking_time`` row at every corner and crossing
+   * - A6
+     - The limiter's absolute 1.3 V level was reached by the 40 fC top of pre at the cold fast-passive crossing.
+     - INL at a crossing
+     - First a VBE multiplier at 1.6 VBE, then, after B1, 0.42 V above the replica's collector.
+     - ``inl`` at the crossings
+   * - A7
+     - The fold clamp conducted in operation (R12).
+     - ENC and baseline margin
+     - Clamp gate 0.2 V above the cascode gate, 10 pF across its resistor.
+     - ``clamp_ua`` of the ``function`` bench
+   * - A8
+     - The buffer's pull-up slewed on 40 fC at the cold fast-passive crossing (R13).
+     - INL at a crossing
+     - Buffer bias 15 uA.
+     - ``inl`` at the crossings; ``buffer_pm``
+   * - A9
+     - With A5 the peaking time sat low in its window, 37.5 ns at fast_hot.
+     - blocks peaking_time
+     - Cf1 1.1 pF, Cf2 0.233 pF and Rf2 61.9k centre it, and a 2k resistor in the lv follower's drain (after B1) takes 0.23 to 0.36 V off the follower's VDS.
+     - ``peaking_time`` (41.4 to 58.2 ns); ``lv_peak`` (at most 1.31 V)
+   * - B1
+     - A slow npn corner at 85 C, which no locked corner holds: the current gain is near 310 and the base current in Rf lifts pre's rest to 1.0 to 1.1 V, inside the VBE multiplier's limit, and 40 fC pulses clip.
+     - high
+     - The limit is taken 0.42 V above the vref replica's collector, which carries the base current in Rrep as pre carries it in Rf, and the limiter's gate is filtered so that it does not follow that node up at power-up. Both slow-npn hot cases are run by ``make crossings``. At ff with wcs passives and hbt, 85 C and 3.6 V, INL is still 0.95 %, because the fold cascode's VSD falls to 0.06 V at the 40 fC top, and that case is on the pending list (doc/attempts/slow_npn_hot.md).
+     - crossings table, tt_slowhbt_hot and ff_slowall_hot
+   * - B2
+     - The plan said that the limiter's reference diode ran at 1/15 of the limiter's current density. At that density the limit would sit 0.13 to 0.16 V below its reference.
+     - high as written
+     - The plan's text was wrong, and the circuit was not. The diode (2u/0.5u at 10 uA) runs at the limiter's density (30u/0.5u at 150 uA), and its comment says so.
+     - ``inl`` at every corner and crossing
+   * - B3
+     - A bandgap core's PTAT current carries its own resistor's corner, and an rppd core would move the peaking time to about 39 and 60 ns (estimate).
+     - high (estimate)
+     - iref is specified as PTAT within ±3 %, that is, trimmed. With iref 3 % low at slow_cold the peaking time is 58.9 ns, and 3 % high at fast_hot 40.8 ns. The reference's start-up belongs to the chip's bandgap and is not part of the channel.
+     - ``function`` on a copy with iref scaled, at slow_cold, ff_slowrc_low, fast_hot and ss_fastrc_high
+   * - B4
+     - The plan's quoted levels of the VBE multiplier (1.09, 1.25 and 0.96 V) were off the kit's (1.135, 1.240 and 1.036 V), and at 85 C with typical passives the 40 fC top came within 11 mV of the limit.
+     - low
+     - The VBE multiplier is gone (B1).
+     - ``inl`` at every corner and crossing
+   * - B5
+     - The plan did not state the fold clamp's n-well. With the well at vdd the clamp would not conduct and the fold node would rise about 1 V at power-up.
+     - medium if the well were at vdd
+     - The clamp sits in its own n-well on the fold node, as the schematic and layout have it.
+     - ``vce_peak`` row (at most 1.23 V) and the crossings table (at most 1.27 V)
+
+Crossings
+---------
+
+``make crossings`` runs each block's shortest bench on the extracted preamplifier at slow_cold, at the crossings that the specification's ranges allow, and at two cases of slow npns at 85 C from B1. ff_hot_low is ff with bcs passives at 85 C and 3.0 V. ss_fastrc is ss with bcs passives and wcs hbt at -40 C, and ff_slowrc is ff with wcs passives and bcs hbt at 85 C, each at 3.0 V (low) and 3.6 V (high). tt_slowhbt_hot is tt with wcs hbt at 85 C and 3.3 V, and ff_slowall_hot ff with wcs passives and hbt at 85 C and 3.6 V. Each figure is from ``signoff sim benches/crossings.toml BENCH --corner CORNER``, extracted. The phase margins are the lowest of 2, 5 and 10 pF for the preamplifier, and the lowest of the two integrators.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gain (mV/fC)
+     - Peaking (ns)
+     - INL (%)
+     - VCE (V)
+     - lv (V)
+     - Preamp PM (deg)
+     - Integrator PM (deg)
+     - Buffer PM (deg)
+     - Replica PM (deg)
+   * - slow_cold
+     - 21.91
+     - 58.2
+     - 0.20
+     - 1.230
+     - 1.312
+     - 75.3
+     - 114.7
+     - 64.8
+     - 98.3
+   * - ff_hot_low
+     - 28.19
+     - 42.0
+     - 0.26
+     - 1.154
+     - 1.195
+     - 76.3
+     - 103.5
+     - 61.4
+     - 100.1
+   * - ss_fastrc_low
+     - 26.06
+     - 44.7
+     - 0.45
+     - 1.167
+     - 1.225
+     - 77.5
+     - 106.7
+     - 63.1
+     - 101.1
+   * - ss_fastrc_high
+     - 26.33
+     - 43.8
+     - 0.40
+     - 1.177
+     - 1.246
+     - 77.5
+     - 110.9
+     - 62.4
+     - 101.0
+   * - ff_slowrc_low
+     - 23.84
+     - 54.8
+     - 0.12
+     - 1.255
+     - 1.275
+     - 75.0
+     - 103.5
+     - 58.5
+     - 97.5
+   * - ff_slowrc_high
+     - 23.99
+     - 54.0
+     - 0.11
+     - 1.267
+     - 1.294
+     - 74.9
+     - 100.2
+     - 56.3
+     - 97.5
+   * - tt_slowhbt_hot
+     - 25.77
+     - 48.3
+     - 0.28
+     - 1.270
+     - 1.380
+     - 76.2
+     - 117.6
+     - 61.9
+     - 101.5
+   * - ff_slowall_hot
+     - 23.66
+     - 54.0
+     - 0.95
+     - 1.264
+     - 1.402
+     - 76.1
+     - 98.8
+     - 56.3
+     - 102.7
+
+Every row holds at every crossing that the specification lists, so none is kept as a corner of ``signoff/nagrin.toml``. ff_slowall_hot misses INL (B1) and is on the pending list. Before the changes A5 to A9 the same run gave 36.7 and 37.7 ns of peaking time and 2.15 and 0.95 % of INL at ss_fastrc_high and ss_fastrc_low. The attempts are recorded in doc/attempts/crossings.md and doc/attempts/slow_npn_hot.md.
 
 The other power-up order
 ------------------------
 
 The ``function`` bench ramps the supply first and brings iref 2 us later. The other order, with iref present before the supply ramps, is run outside CI by ``make other-order``.
 
-Highest voltages from the supply ramp on, from ``signoff sim signoff/nagrin.toml function_iref_first --corner CORNER`` (iref first) and ``function`` (supply first), schematic. VCE is the higher of the input and replica npns.
+Highest voltages from the supply ramp on, from ``signoff sim signoff/nagrin.toml function_iref_first --corner CORNER`` (iref first) and ``function`` (supply first), extracted. VCE is the higher of the input and replica npns.
 
 .. list-table::
    :header-rows: 1
@@ -136,19 +287,19 @@ Highest voltages from the supply ramp on, from ``signoff sim signoff/nagrin.toml
      - VCE, supply first
      - lv device, supply first
    * - typ
-     - 1.159 V
-     - 1.379 V
-     - 1.173 V
-     - 1.378 V
+     - 1.218 V
+     - 1.297 V
+     - 1.217 V
+     - 1.287 V
    * - slow_cold
-     - 1.305 V
-     - 1.403 V
-     - 1.294 V
-     - 1.402 V
+     - 1.231 V
+     - 1.314 V
+     - 1.230 V
+     - 1.312 V
    * - fast_hot
-     - 1.006 V
-     - 1.258 V
-     - 1.010 V
-     - 1.240 V
+     - 1.165 V
+     - 1.214 V
+     - 1.163 V
+     - 1.212 V
 
-Both orders stay under the 1.4 V (VCE) and 1.5 V (lv) limits at every locked corner.
+Both orders stay under the 1.4 V (VCE) and 1.5 V (lv) limits at every locked corner. Before the limiter's gate was filtered, the iref-first order reached 1.510 V on the lv follower at slow_cold, while the vref replica's collector sat at its clamp for about a microsecond.

@@ -16,9 +16,12 @@ class Pulse(NamedTuple):
     peaking_time: float
 
 
-class PhaseMargin(NamedTuple):
+class LoopMargins(NamedTuple):
     degrees: float
     crossover_hz: float
+    crossings: int
+    gain_margin_db: float | None
+    phase_crossover_hz: float | None
 
 
 def _is_number(text):
@@ -124,6 +127,56 @@ def pulse(t, v, t_charge, baseline_window):
     return Pulse(baseline, amplitude, float(t_peak), float(t_peak - t_charge))
 
 
+class Decay(NamedTuple):
+    amplitude: float
+    time_constant: float
+
+
+def exponential_decay(t, v, t_charge, baseline, window):
+    """Amplitude at t_charge and time constant of a tail v = baseline + A exp(-(t - t_charge) / tau).
+
+    The tail is fitted by least squares on log(v - baseline) over window, which
+    must lie after the rise. Extrapolating back to the charge gives a
+    charge-sensitive amplifier's charge gain without the loss to its own decay
+    during the rise.
+    """
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    start, stop = window
+    if not t_charge < start < stop <= t[-1]:
+        raise ValueError(f"fit window {window} must lie after the charge at {t_charge} and inside the data")
+    inside = (t >= start) & (t <= stop)
+    if np.count_nonzero(inside) < 3:
+        raise ValueError(f"fewer than 3 samples in fit window {window}")
+    excess = v[inside] - baseline
+    if not np.all(excess > 0):
+        raise ValueError("tail crosses the baseline inside the fit window")
+    slope, intercept = np.polyfit(t[inside] - t_charge, np.log(excess), 1)
+    if not slope < 0:
+        raise ValueError(f"tail does not decay (slope {slope:.3g} per s)")
+    return Decay(float(math.exp(intercept)), float(-1 / slope))
+
+
+def drift_mv(t, signals, window):
+    """Largest peak-to-peak excursion of any of the signals inside window, in mV."""
+    t = np.asarray(t, dtype=float)
+    start, stop = window
+    if not t[0] <= start < stop <= t[-1]:
+        raise ValueError(f"window {window} is not inside the data ({t[0]} s to {t[-1]} s)")
+    if not signals:
+        raise ValueError("no signal to measure")
+    inside = (t >= start) & (t <= stop)
+    spans = []
+    for values in signals:
+        values = np.asarray(values, dtype=float)
+        if values.shape != t.shape:
+            raise ValueError("signal and time differ in length")
+        edges = np.interp([start, stop], t, values)
+        window_values = np.concatenate((edges, values[inside]))
+        spans.append(np.max(window_values) - np.min(window_values))
+    return float(max(spans) * 1e3)
+
+
 def charge_gain_mv_per_fc(amplitude_v, charge_fc):
     if charge_fc == 0 or not math.isfinite(charge_fc):
         raise ValueError(f"charge {charge_fc} fC")
@@ -177,13 +230,22 @@ def tian_loop_gain(vx_1, ivi_1, vx_2, ivi_2):
     return double_injection / (1 - double_injection)
 
 
-def phase_margin_deg(freq, loop_gain):
-    """Phase margin and the frequency where |T| first falls through 1.
+def _log_interpolate(freq, values, lower, fraction):
+    log_freq = np.log(freq[lower:lower + 2])
+    return math.exp(log_freq[0] + fraction * (log_freq[1] - log_freq[0])), \
+        values[lower] + fraction * (values[lower + 1] - values[lower])
+
+
+def loop_margins(freq, loop_gain):
+    """Phase margin over every unity-gain crossing, and the gain margin.
 
     T is the return ratio as tian_loop_gain gives it, positive at low frequency
     for negative feedback, so a single-pole loop has about 90 degrees. The phase
-    is unwrapped from the lowest frequency, and both magnitude and phase are
-    interpolated linearly in log frequency.
+    is unwrapped from the lowest frequency. Magnitude and phase are interpolated
+    linearly in log frequency. A loop whose |T| dips under 1 and comes back
+    crosses more than once, and the phase margin is the lowest of them. The gain
+    margin is the lowest -20 log |T| where the phase passes an odd multiple of
+    -180 degrees, and None where it never does in the sweep.
     """
     freq = np.asarray(freq, dtype=float)
     loop_gain = np.asarray(loop_gain, dtype=complex)
@@ -191,25 +253,34 @@ def phase_margin_deg(freq, loop_gain):
         raise ValueError("frequency and loop gain differ in length")
     if freq[0] <= 0 or np.any(np.diff(freq) <= 0):
         raise ValueError("frequency grid must be positive and increasing")
-
-    # find the first crossing
     magnitude = np.abs(loop_gain)
     if magnitude[0] < 1:
         raise ValueError(f"|T| = {magnitude[0]:.3g} is below 1 at the lowest frequency")
-    below = np.flatnonzero(magnitude < 1)
-    if below.size == 0:
-        raise ValueError("|T| never falls below 1")
-    upper = below[0]
-    lower = upper - 1
+    log_magnitude = np.log(magnitude)
+    phase = np.degrees(np.unwrap(np.angle(loop_gain)))
 
-    # interpolate in log frequency
-    log_freq = np.log(freq[lower:upper + 1])
-    log_magnitude = np.log(magnitude[lower:upper + 1])
-    phase = np.degrees(np.unwrap(np.angle(loop_gain)))[lower:upper + 1]
-    fraction = log_magnitude[0] / (log_magnitude[0] - log_magnitude[1])
-    crossover = math.exp(log_freq[0] + fraction * (log_freq[1] - log_freq[0]))
-    phase_at_crossover = phase[0] + fraction * (phase[1] - phase[0])
-    return PhaseMargin(float(180 + phase_at_crossover), crossover)
+    # find every unity-gain crossing
+    above = magnitude >= 1
+    crossings = np.flatnonzero(above[:-1] != above[1:])
+    if crossings.size == 0:
+        raise ValueError("|T| never falls below 1")
+    margins = []
+    for lower in crossings:
+        fraction = log_magnitude[lower] / (log_magnitude[lower] - log_magnitude[lower + 1])
+        crossover, phase_at = _log_interpolate(freq, phase, lower, fraction)
+        margins.append((180 + phase_at, crossover))
+    degrees, crossover = min(margins)
+
+    # find every phase crossing of -180 degrees
+    turns = np.floor((phase + 180) / 360)
+    gain_margins = []
+    for lower in np.flatnonzero(turns[:-1] != turns[1:]):
+        target = 360 * max(turns[lower], turns[lower + 1]) - 180
+        fraction = (target - phase[lower]) / (phase[lower + 1] - phase[lower])
+        phase_crossover, log_at = _log_interpolate(freq, log_magnitude, lower, fraction)
+        gain_margins.append((-20 * log_at / math.log(10), phase_crossover))
+    gain_db, phase_crossover = min(gain_margins) if gain_margins else (None, None)
+    return LoopMargins(float(degrees), float(crossover), len(margins), gain_db, phase_crossover)
 
 
 def enc_electrons(freq, onoise_density_v_per_rthz, gain_v_per_c):

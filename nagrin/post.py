@@ -1,5 +1,6 @@
 """Bench figures from the files a deck wrote"""
 
+import math
 import os
 import sys
 from pathlib import Path
@@ -15,6 +16,7 @@ INL_CHARGES_FC = (0.5, 1, 2, 5, 10, 20, 30, 40)
 INL_TIMES_S = (1e-6, 4e-6, 7e-6, 10e-6, 13e-6, 16e-6, 19e-6, 22e-6)
 REPLICA_FILTER_WINDOW_S = 1e-6
 PEAK_SEARCH_S = 1e-6
+DRIFT_WINDOW_S = (0.0, 0.9e-6)
 
 
 def _pulse_at(data, charge_time, baseline=BASELINE_S):
@@ -30,6 +32,11 @@ def _near(data, name, start, stop):
     if not np.any(inside):
         raise ValueError(f"no sample of {name} between {start} and {stop} s")
     return data[name][inside]
+
+
+def _op_drift(data, names=("v(out)", "vref")):
+    """Movement of out and vref over the quiet start of a transient from the operating point."""
+    return measure.drift_mv(data["time"], [data[name] for name in names], DRIFT_WINDOW_S)
 
 
 def function(folder):
@@ -52,16 +59,19 @@ def function(folder):
         "hz_dc_v": float(np.mean(_near(data, "hz", charge_time - BASELINE_S, before))),
         "sink_headroom_v": float(np.mean(_near(data, "headroom", charge_time - BASELINE_S, before))),
         "vref_drift_mv": float(abs(vref[-1] - vref[0]) * 1e3),
+        "clamp_ua": float(np.mean(_near(data, "clamp", charge_time - BASELINE_S, before)) * 1e6),
     }
 
 
 def enc(folder):
     spectrum = measure.read_wrdata(folder / "enc_noise.txt")
-    shot = _pulse_at(measure.read_wrdata(folder / "enc_pulse.txt"), 1e-6)
+    data = measure.read_wrdata(folder / "enc_pulse.txt")
+    shot = _pulse_at(data, 1e-6)
     gain_v_per_c = shot.amplitude / 10e-15
     return {
         "enc_e": measure.enc_electrons(spectrum["frequency"], spectrum["onoise_spectrum"], gain_v_per_c),
         "gain_mv_per_fc": gain_v_per_c * 1e-12,
+        "op_drift_mv": _op_drift(data),
     }
 
 
@@ -72,6 +82,7 @@ def inl(folder):
     return {
         "inl_pct": measure.inl_percent(INL_CHARGES_FC, amplitudes),
         "out_peak_v": max(shot.baseline + shot.amplitude for shot in shots),
+        "op_drift_mv": _op_drift(data),
     }
 
 
@@ -81,7 +92,7 @@ def undershoot(folder):
     shot = _pulse_at(data, charge_time)
     value = measure.undershoot_percent(data["time"], data["v(out)"], charge_time + CHARGE_CENTROID_S,
                                        shot.baseline, shot.amplitude)
-    return {"undershoot_pct": value}
+    return {"undershoot_pct": value, "op_drift_mv": _op_drift(data)}
 
 
 def testcap(folder):
@@ -99,6 +110,7 @@ def testcap(folder):
     return {
         "gain_error_pct": abs(calibration_gain / detector_gain - 1) * 100,
         "ct_ff": float(capacitance[0]) * 1e15,
+        "op_drift_mv": _op_drift(data),
     }
 
 
@@ -106,7 +118,7 @@ def power(folder):
     data = measure.read_wrdata(folder / "power.txt")
     supply = data["vsupply"]
     value = measure.mean_power_mw(data["time"], [data["supply"], data["reference"]], [supply, supply], (0.5e-6, 1.5e-6))
-    return {"power_mw": value}
+    return {"power_mw": value, "op_drift_mv": _op_drift(data)}
 
 
 def _phase_margin(folder, loop):
@@ -116,30 +128,74 @@ def _phase_margin(folder, loop):
         raise ValueError(f"{loop}: the two runs differ in frequency")
     node, source = [name for name in voltage if name != "frequency"]
     loop_gain = measure.tian_loop_gain(voltage[node], voltage[source], current[node], current[source])
-    return measure.phase_margin_deg(voltage["frequency"], loop_gain)
+    return measure.loop_margins(voltage["frequency"], loop_gain)
+
+
+def _margin_figures(margins, prefix=""):
+    figures = {f"{prefix}pm_deg": margins.degrees,
+               f"{prefix}crossover_mhz": margins.crossover_hz * 1e-6,
+               f"{prefix}crossings": float(margins.crossings)}
+    if margins.gain_margin_db is None:
+        print(f"{prefix}gm: the phase never reaches -180 degrees in the sweep", file=sys.stderr)
+    else:
+        figures[f"{prefix}gm_db"] = margins.gain_margin_db
+        figures[f"{prefix}phase_crossover_mhz"] = margins.phase_crossover_hz * 1e-6
+    return figures
+
+
+def _loop_drift(folder, bench):
+    return {"op_drift_mv": _op_drift(measure.read_wrdata(folder / f"{bench}_drift.txt"))}
 
 
 def preamp_pm(folder):
-    margin = _phase_margin(folder, "preamp_pm")
-    return {"pm_deg": margin.degrees, "crossover_mhz": margin.crossover_hz * 1e-6}
+    return {**_margin_figures(_phase_margin(folder, "preamp_pm")), **_loop_drift(folder, "preamp_pm")}
 
 
 def shaper_pm(folder):
     figures = {}
     for loop in ("integrator1", "integrator2", "buffer"):
-        margin = _phase_margin(folder, f"{loop}_pm")
-        figures[f"{loop}_pm_deg"] = margin.degrees
-        figures[f"{loop}_crossover_mhz"] = margin.crossover_hz * 1e-6
-    return figures
+        figures.update(_margin_figures(_phase_margin(folder, f"{loop}_pm"), f"{loop}_"))
+    return {**figures, **_loop_drift(folder, "shaper_pm")}
 
 
 def replica_pm(folder):
-    margin = _phase_margin(folder, "replica_pm")
-    return {"pm_deg": margin.degrees, "crossover_mhz": margin.crossover_hz * 1e-6}
+    return {**_margin_figures(_phase_margin(folder, "replica_pm")), **_loop_drift(folder, "replica_pm")}
+
+
+PREAMP_FIT_S = (150e-9, 550e-9)
+
+
+def preamp(folder):
+    """Pulse height at pre per fC, 10 fC at 2 us, and the step after a pole-zero correction matched to its tail.
+
+    The step is the pulse's area over its fitted decay time, with the fitted tail
+    added past the end of the run, which is the level that pre plus its own
+    integral over the decay time settles to.
+    """
+    data = measure.read_wrdata(folder / "preamp.txt")
+    charge_time = 2e-6
+    t_charge = charge_time + CHARGE_CENTROID_S
+    t, pre = data["time"], data["v(pre)"]
+    shot = measure.pulse(t, pre, t_charge, (charge_time - BASELINE_S, charge_time - GUARD_S))
+    tail = measure.exponential_decay(t, pre, t_charge, shot.baseline,
+                                     (t_charge + PREAMP_FIT_S[0], t_charge + PREAMP_FIT_S[1]))
+
+    # integrate the pulse and close it with the fitted tail
+    after = t >= t_charge
+    beyond = tail.amplitude * tail.time_constant * math.exp(-(t[-1] - t_charge) / tail.time_constant)
+    area = np.trapezoid(np.interp(np.concatenate(([t_charge], t[after])), t, pre) - shot.baseline,
+                        np.concatenate(([t_charge], t[after]))) + beyond
+    return {
+        "gain_mv_per_fc": measure.charge_gain_mv_per_fc(shot.amplitude, 10.0),
+        "step_mv_per_fc": measure.charge_gain_mv_per_fc(area / tail.time_constant, 10.0),
+        "decay_ns": tail.time_constant * 1e9,
+        "rise_ns": shot.peaking_time * 1e9,
+        "op_drift_mv": _op_drift(data, ("v(pre)", "vref")),
+    }
 
 
 BENCHES = {bench.__name__: bench for bench in
-           (function, enc, inl, undershoot, testcap, power, preamp_pm, shaper_pm, replica_pm)}
+           (function, enc, inl, undershoot, testcap, power, preamp_pm, shaper_pm, replica_pm, preamp)}
 
 
 def main(argv):

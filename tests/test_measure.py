@@ -15,10 +15,12 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from nagrin.measure import (  # noqa: E402
     ELECTRON_CHARGE_C,
     charge_gain_mv_per_fc,
+    drift_mv,
     enc_electrons,
+    exponential_decay,
     inl_percent,
     mean_power_mw,
-    phase_margin_deg,
+    loop_margins,
     pulse,
     read_wrdata,
     tian_loop_gain,
@@ -273,16 +275,21 @@ def test_tian_bilateral_loop():
     np.testing.assert_allclose(loop_gain, (y12 + y21) / (y11 + y22), rtol=1e-9)
 
 
-# phase_margin_deg
+# loop_margins
 
 FREQ = np.logspace(0, 9, 181)
 LAPLACE = 2j * np.pi * FREQ
 
 
+def phase_margin(freq, loop_gain):
+    margins = loop_margins(freq, loop_gain)
+    return margins.degrees, margins.crossover_hz
+
+
 @pytest.mark.parametrize("second_pole_hz", [1e6, 0.3e6])
 def test_phase_margin_two_pole(second_pole_hz):
     pole_1, pole_2 = 2 * np.pi * 1e3, 2 * np.pi * second_pole_hz
-    margin, crossover = phase_margin_deg(FREQ, 1000 / ((1 + LAPLACE / pole_1) * (1 + LAPLACE / pole_2)))
+    margin, crossover = phase_margin(FREQ, 1000 / ((1 + LAPLACE / pole_1) * (1 + LAPLACE / pole_2)))
     expected_margin, expected_crossover = two_pole_margin(1000, pole_1, pole_2)
     print(f"two poles: PM {margin:.3f} deg at {crossover:.4g} Hz (exact {expected_margin:.3f} deg)")
     assert margin == pytest.approx(expected_margin, abs=0.1)
@@ -290,36 +297,110 @@ def test_phase_margin_two_pole(second_pole_hz):
 
 
 def test_phase_margin_single_pole():
-    margin, crossover = phase_margin_deg(FREQ, 1000 / (1 + LAPLACE / (2 * np.pi * 1e3)))
-    print(f"one pole: PM {margin:.3f} deg at {crossover:.4g} Hz")
-    assert margin == pytest.approx(180 - math.degrees(math.atan(math.sqrt(1000**2 - 1))), abs=0.01)
-    assert crossover == pytest.approx(1e6, rel=1e-3)
+    margins = loop_margins(FREQ, 1000 / (1 + LAPLACE / (2 * np.pi * 1e3)))
+    print(f"one pole: PM {margins.degrees:.3f} deg at {margins.crossover_hz:.4g} Hz, no gain margin")
+    assert margins.degrees == pytest.approx(180 - math.degrees(math.atan(math.sqrt(1000**2 - 1))), abs=0.01)
+    assert margins.crossover_hz == pytest.approx(1e6, rel=1e-3)
+    assert margins.crossings == 1
+    assert margins.gain_margin_db is None and margins.phase_crossover_hz is None
 
 
-def test_phase_margin_unwraps_past_180():
-    margin, _ = phase_margin_deg(FREQ, 100 / (1 + LAPLACE / (2 * np.pi * 1e3)) ** 3)
+def test_three_poles_unwrap_and_gain_margin():
+    margins = loop_margins(FREQ, 100 / (1 + LAPLACE / (2 * np.pi * 1e3)) ** 3)
     expected = 180 - 3 * math.degrees(math.atan(math.sqrt(100 ** (2 / 3) - 1)))
-    print(f"three poles: PM {margin:.3f} deg (exact {expected:.3f} deg)")
-    assert margin == pytest.approx(expected, abs=0.1)
+    # the phase reaches -180 where each pole gives 60 degrees, at sqrt(3) times the pole, |T| = 100/8
+    print(f"three poles: PM {margins.degrees:.3f} deg (exact {expected:.3f}), "
+          f"GM {margins.gain_margin_db:.3f} dB at {margins.phase_crossover_hz:.1f} Hz")
+    assert margins.degrees == pytest.approx(expected, abs=0.1)
+    assert margins.gain_margin_db == pytest.approx(-20 * math.log10(100 / 8), abs=0.05)
+    assert margins.phase_crossover_hz == pytest.approx(math.sqrt(3) * 1e3, rel=2e-3)
 
 
-def test_phase_margin_first_crossing():
+@pytest.mark.parametrize("phases, worst", [((-20.0, -50.0, -60.0, -170.0), 2), ((-150.0, -160.0, -100.0, -40.0), 0)])
+def test_phase_margin_lowest_of_two_crossings(phases, worst):
     freq = np.array([1.0, 10.0, 100.0, 1e3, 1e4])
     magnitude = np.array([10.0, 3.0, 0.5, 2.0, 0.3])
-    phase = np.radians([-10.0, -20.0, -50.0, -60.0, -70.0])
-    margin, crossover = phase_margin_deg(freq, magnitude * np.exp(1j * phase))
-    fraction = math.log(3) / math.log(6)
-    print(f"first crossing: PM {margin:.3f} deg at {crossover:.3f} Hz")
-    assert crossover == pytest.approx(10 ** (1 + fraction), rel=1e-12)
-    assert margin == pytest.approx(180 - 20 - 30 * fraction, rel=1e-12)
+    phase = np.radians([-10.0, *phases])
+    margins = loop_margins(freq, magnitude * np.exp(1j * phase))
+    fractions = (math.log(3) / math.log(6), math.log(0.5 / 1.0) / math.log(0.5 / 2.0), math.log(2) / math.log(2 / 0.3))
+
+    # three crossings: down at 10..100 Hz, up at 100..1k, down at 1k..10k
+    expected = []
+    for lower, fraction in zip((1, 2, 3), fractions):
+        phase_at = phases[lower - 1] + fraction * (phases[lower] - phases[lower - 1])
+        crossover = freq[lower] * (freq[lower + 1] / freq[lower]) ** fraction
+        expected.append((180 + phase_at, crossover))
+    pick = worst
+    print(f"{margins.crossings} crossings: PM {margins.degrees:.3f} deg at {margins.crossover_hz:.3f} Hz, "
+          f"expected {expected[pick][0]:.3f} deg at {expected[pick][1]:.3f} Hz")
+    assert margins.crossings == 3
+    assert margins.degrees == pytest.approx(min(expected)[0], rel=1e-12)
+    assert margins.degrees == pytest.approx(expected[pick][0], rel=1e-12)
+    assert margins.crossover_hz == pytest.approx(expected[pick][1], rel=1e-12)
 
 
 def test_phase_margin_rejects():
     print("reject |T| below 1 from the start and |T| never below 1")
     with pytest.raises(ValueError, match="below 1 at the lowest"):
-        phase_margin_deg(FREQ, 0.5 / (1 + LAPLACE / 1e3))
+        loop_margins(FREQ, 0.5 / (1 + LAPLACE / 1e3))
     with pytest.raises(ValueError, match="never"):
-        phase_margin_deg(FREQ, 1e12 / (1 + LAPLACE / 1e3))
+        loop_margins(FREQ, 1e12 / (1 + LAPLACE / 1e3))
+    with pytest.raises(ValueError, match="differ"):
+        loop_margins(FREQ[:-1], 1000 / (1 + LAPLACE / 1e3))
+
+
+# exponential_decay
+
+@pytest.mark.parametrize("amplitude, tau", [(0.05, 200e-9), (0.02, 80e-9)])
+def test_exponential_decay_known_tail(amplitude, tau):
+    t = np.linspace(0, 1e-6, 2001)
+    v = 0.7 + np.where(t > 0.1e-6, amplitude * np.exp(-(t - 0.1e-6) / tau), 0)
+    result = exponential_decay(t, v, 0.1e-6, 0.7, (0.25e-6, 0.5e-6))
+    print(f"tail {amplitude} V, {tau * 1e9:.0f} ns: {result}")
+    assert result.amplitude == pytest.approx(amplitude, rel=1e-9)
+    assert result.time_constant == pytest.approx(tau, rel=1e-9)
+
+
+def test_exponential_decay_rejects():
+    t = np.linspace(0, 1e-6, 2001)
+    print("reject a window before the charge, a flat tail, a growing tail and a tail under the baseline")
+    with pytest.raises(ValueError, match="after the charge"):
+        exponential_decay(t, 0.7 + 0.01 * np.exp(-t / 1e-7), 0.3e-6, 0.7, (0.2e-6, 0.5e-6))
+    with pytest.raises(ValueError, match="does not decay"):
+        exponential_decay(t, 0.7 + 0.01 * np.exp(t / 1e-7), 0.1e-6, 0.7, (0.2e-6, 0.5e-6))
+    with pytest.raises(ValueError, match="crosses the baseline"):
+        exponential_decay(t, 0.7 - 0.01 * np.exp(-t / 1e-7), 0.1e-6, 0.7, (0.2e-6, 0.5e-6))
+    with pytest.raises(ValueError, match="fewer than 3"):
+        exponential_decay(t, 0.7 + 0.01 * np.exp(-t / 1e-7), 0.1e-6, 0.7, (0.2e-6, 0.2001e-6))
+
+
+# drift_mv
+
+@pytest.mark.parametrize("slopes", [(2.0, 0.5), (0.5, 2.0), (-2.0, 0.5)])
+def test_drift_larger_of_two(slopes):
+    t = np.linspace(0, 1e-6, 101)
+    signals = [0.7 + slope * 1e3 * t for slope in slopes]
+    result = drift_mv(t, signals, (0.0, 0.9e-6))
+    print(f"ramps of {slopes} mV/us over 0.9 us: {result:.6f} mV")
+    assert result == pytest.approx(max(abs(slope) for slope in slopes) * 0.9, rel=1e-9)
+
+
+def test_drift_interpolates_window_edges():
+    t = np.array([0.0, 0.5e-6, 1e-6])
+    result = drift_mv(t, [np.array([0.0, 1e-3, 2e-3])], (0.0, 0.9e-6))
+    print(f"ramp sampled at 0, 0.5 and 1 us, read to 0.9 us: {result:.6f} mV")
+    assert result == pytest.approx(1.8, rel=1e-9)
+
+
+def test_drift_rejects():
+    t = np.linspace(0, 1e-6, 11)
+    print("reject a window outside the data, no signal and a short signal")
+    with pytest.raises(ValueError, match="not inside"):
+        drift_mv(t, [t], (0.0, 2e-6))
+    with pytest.raises(ValueError, match="no signal"):
+        drift_mv(t, [], (0.0, 0.9e-6))
+    with pytest.raises(ValueError, match="differ"):
+        drift_mv(t, [t[:-1]], (0.0, 0.9e-6))
 
 
 # enc_electrons
@@ -435,7 +516,7 @@ def test_ngspice_tian_two_pole(tmp_path):
     for copy in "ab":
         node, source = f"v(x{copy})", f"i(vi{copy})"
         loop_gain = tian_loop_gain(run_1[node], run_1[source], run_2[node], run_2[source])
-        margin, crossover = phase_margin_deg(run_1["frequency"], loop_gain)
+        margin, crossover = phase_margin(run_1["frequency"], loop_gain)
         print(f"copy {copy}: T(10 Hz) = {loop_gain[0]:.1f}, PM {margin:.3f} deg at {crossover / 1e6:.4f} MHz "
               f"(exact {expected_margin:.3f} deg at {expected_crossover / 1e6:.4f} MHz)")
         assert abs(loop_gain[0]) == pytest.approx(5000, rel=1e-3)
@@ -444,6 +525,6 @@ def test_ngspice_tian_two_pole(tmp_path):
 
     # The voltage ratio alone ignores the load on the far side of the break and misses badly.
     voltage_ratio = -run_1["v(xa)"] / (run_1["v(xa)"] - 1)
-    naive_margin, _ = phase_margin_deg(run_1["frequency"], voltage_ratio)
+    naive_margin, _ = phase_margin(run_1["frequency"], voltage_ratio)
     print(f"voltage ratio alone: PM {naive_margin:.1f} deg")
     assert abs(naive_margin - expected_margin) > 10

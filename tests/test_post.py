@@ -68,6 +68,20 @@ def supply_ramp(t):
     return np.clip(t / 1e-6, 0, 1)
 
 
+# drift of out and vref over the first 0.9 us from the operating point
+OUT_BUMP_V = 0.4e-3
+VREF_BUMP_V = 0.25e-3
+
+
+def quiet_start(t, out_bump=OUT_BUMP_V, vref_bump=VREF_BUMP_V):
+    """Bumps on out at 0.2 us and on vref at 0.4 us, before any baseline window, and vref itself."""
+    return out_bump * plateau(t, 0.2e-6, 100e-9), 0.71 + vref_bump * plateau(t, 0.4e-6, 100e-9)
+
+
+def expected_drift_mv(out_bump=OUT_BUMP_V, vref_bump=VREF_BUMP_V):
+    return max(out_bump, vref_bump) * 1e3
+
+
 # function bench
 
 FUNCTION_GAIN_V = 0.2456
@@ -106,9 +120,12 @@ def write_function(folder, vce_peaks=(1.35, 1.25), lv_peaks=(1.31, 1.38, -1.45),
     headroom[after] = 0.05
     hz = np.where(quiet, 0.40, 0.7 * ramp)
     hz[after] = 0.9
+    clamp = np.where(quiet, 1.5e-6, 40e-6 * (1 - ramp))
+    clamp[after] = 0.1e-6
 
     write_wrdata(folder / "function.txt", "time", t,
-                 {"v(out)": out, "vref": vref, "vce": vce, "vce_rep": vce_rep, **lv, "headroom": headroom, "hz": hz})
+                 {"v(out)": out, "vref": vref, "vce": vce, "vce_rep": vce_rep, **lv, "headroom": headroom, "hz": hz,
+                  "clamp": clamp})
 
 
 def test_function_figures(tmp_path):
@@ -116,11 +133,12 @@ def test_function_figures(tmp_path):
     figures = post.function(tmp_path)
     print("function", figures)
     assert list(figures) == ["gain_mv_per_fc", "peaking_ns", "vce_peak_v", "lv_peak_v", "hz_dc_v",
-                             "sink_headroom_v", "vref_drift_mv"]
+                             "sink_headroom_v", "vref_drift_mv", "clamp_ua"]
     assert figures["gain_mv_per_fc"] == pytest.approx(FUNCTION_GAIN_V * 1e3 / 10, rel=1e-4)
     assert figures["peaking_ns"] == pytest.approx(PEAKING_NS, abs=0.05)
     assert figures["hz_dc_v"] == pytest.approx(0.40, rel=1e-7)
     assert figures["sink_headroom_v"] == pytest.approx(0.16, rel=1e-7)
+    assert figures["clamp_ua"] == pytest.approx(1.5, rel=1e-7)
 
     # check the vref drift over the microsecond before the charge
     assert figures["vref_drift_mv"] == pytest.approx(abs(VREF_SLOPE_V_PER_S) * 0.99e-6 * 1e3, rel=3e-3)
@@ -160,25 +178,28 @@ ENC_WHITE_V = 20e-9
 ENC_CORNER_HZ = 1e8
 
 
-def write_enc(folder):
+def write_enc(folder, out_bump=OUT_BUMP_V, vref_bump=VREF_BUMP_V):
     # sweep dec 20 from 10 Hz. The squared density rises linearly to make the trapezoid rule exact.
     freq = 10 * 10 ** (np.arange(167) / 20)
     density = ENC_WHITE_V * np.sqrt(1 + freq / ENC_CORNER_HZ)
     write_wrdata(folder / "enc_noise.txt", "frequency", freq, {"onoise_spectrum": density})
 
     t = time_grid((0, 0.95e-6, 2e-9), (0.95e-6, 1.6e-6 + 0.13e-9, 0.5e-9))
-    out = 0.7 + cr_rc2(t, 1e-6 + CENTROID_S, ENC_GAIN_V)
-    write_wrdata(folder / "enc_pulse.txt", "time", t, {"v(out)": out})
+    drift, vref = quiet_start(t, out_bump, vref_bump)
+    out = 0.7 + cr_rc2(t, 1e-6 + CENTROID_S, ENC_GAIN_V) + drift
+    write_wrdata(folder / "enc_pulse.txt", "time", t, {"v(out)": out, "vref": vref})
     return freq[0], freq[-1]
 
 
-def test_enc_figures(tmp_path):
-    low, high = write_enc(tmp_path)
+@pytest.mark.parametrize("out_bump, vref_bump", [(0.4e-3, 0.25e-3), (0.25e-3, 0.4e-3), (0.0, 0.0)])
+def test_enc_figures(tmp_path, out_bump, vref_bump):
+    low, high = write_enc(tmp_path, out_bump, vref_bump)
     figures = post.enc(tmp_path)
     print("enc", figures)
     power_v2 = ENC_WHITE_V**2 * ((high - low) + (high**2 - low**2) / (2 * ENC_CORNER_HZ))
     expected = math.sqrt(power_v2) / (ENC_GAIN_V / 10e-15) / ELECTRON_CHARGE_C
-    assert list(figures) == ["enc_e", "gain_mv_per_fc"]
+    assert list(figures) == ["enc_e", "gain_mv_per_fc", "op_drift_mv"]
+    assert figures["op_drift_mv"] == pytest.approx(expected_drift_mv(out_bump, vref_bump), abs=1e-9)
     assert figures["gain_mv_per_fc"] == pytest.approx(ENC_GAIN_V * 1e3 / 10, rel=1e-4)
     assert figures["enc_e"] == pytest.approx(expected, rel=1e-4)
 
@@ -214,16 +235,19 @@ def write_inl(folder, amplitudes, baselines):
         out[t >= time - 1.5e-6] = baseline
     for (time, _), amplitude in zip(INL_PULSES, amplitudes):
         out += cr_rc2(t, time + 2.1e-9, amplitude)
-    write_wrdata(folder / "inl.txt", "time", t, {"v(out)": out})
+    drift, vref = quiet_start(t)
+    write_wrdata(folder / "inl.txt", "time", t, {"v(out)": out + drift, "vref": vref})
 
 
 @pytest.mark.parametrize("bow_sign", [1, -1])
 def test_inl_percent(tmp_path, bow_sign):
     amplitudes = inl_amplitudes(bow_sign)
     write_inl(tmp_path, amplitudes, [0.62] * len(INL_PULSES))
-    result = post.inl(tmp_path)["inl_pct"]
+    figures = post.inl(tmp_path)
+    result = figures["inl_pct"]
     print(f"bow sign {bow_sign}: inl_pct = {result:.5f} (expected {INL_TARGET_PCT})")
     assert result == pytest.approx(INL_TARGET_PCT, rel=1e-3)
+    assert figures["op_drift_mv"] == pytest.approx(expected_drift_mv(), abs=1e-9)
 
 
 @pytest.mark.parametrize("raised", [None, 1, 7])
@@ -254,13 +278,16 @@ def undershoot_waveform(t, sign):
 
 def write_undershoot(folder, sign=-1):
     t = time_grid((0, 0.99e-6, 5e-9), (0.99e-6, 1.3e-6, 0.5e-9), (1.3e-6, 2.2e-6 + 1e-9, 5e-9))
-    write_wrdata(folder / "undershoot.txt", "time", t, {"v(out)": undershoot_waveform(t, sign)})
+    drift, vref = quiet_start(t)
+    write_wrdata(folder / "undershoot.txt", "time", t, {"v(out)": undershoot_waveform(t, sign) + drift, "vref": vref})
 
 
 @pytest.mark.parametrize("sign", [-1, 1])
 def test_undershoot_tail(tmp_path, sign):
     write_undershoot(tmp_path, sign)
-    result = post.undershoot(tmp_path)["undershoot_pct"]
+    figures = post.undershoot(tmp_path)
+    result = figures["undershoot_pct"]
+    assert figures["op_drift_mv"] == pytest.approx(expected_drift_mv(), abs=1e-9)
 
     # The tail also shifts the peak, so find the peak of the waveform itself.
     dense = 1e-6 + CENTROID_S + np.linspace(30e-9, 50e-9, 20001)
@@ -285,7 +312,8 @@ def write_testcap(folder, ct_f=18.5e-15, error=0.015, cal_levels=(0.995, 0.003))
     # The cal step's 2 ns edge puts its charge 1 ns after the step.
     out = (0.62 + cr_rc2(t, 1e-6 + CENTROID_S, TESTCAP_GAIN_V_PER_FC * 20)
            + cr_rc2(t, 4.001e-6, TESTCAP_GAIN_V_PER_FC * (1 + error) * cal_charge_fc))
-    write_wrdata(folder / "testcap.txt", "time", t, {"v(out)": out, "v(cal)": cal})
+    drift, vref = quiet_start(t)
+    write_wrdata(folder / "testcap.txt", "time", t, {"v(out)": out + drift, "vref": vref, "v(cal)": cal})
     write_wrdata(folder / "testcap_ct.txt", "frequency", [1e6], {"ct_f": [ct_f]})
 
 
@@ -300,7 +328,8 @@ def test_testcap_gain_error(tmp_path, ct_f, error, levels):
     write_testcap(tmp_path, ct_f, error, levels)
     figures = post.testcap(tmp_path)
     print(f"Ct {ct_f * 1e15:.3f} fF, error {error}, cal {levels}: {figures}")
-    assert list(figures) == ["gain_error_pct", "ct_ff"]
+    assert list(figures) == ["gain_error_pct", "ct_ff", "op_drift_mv"]
+    assert figures["op_drift_mv"] == pytest.approx(expected_drift_mv(), abs=1e-9)
     assert figures["ct_ff"] == pytest.approx(ct_f * 1e15, rel=1e-7)
     assert figures["gain_error_pct"] == pytest.approx(abs(error) * 100, abs=2e-3)
 
@@ -329,12 +358,16 @@ def write_power(folder):
     supply = np.where(spikes, 5e-3, POWER_SUPPLY_A)
     vsupply = np.where(spikes, POWER_VOLTAGE_V - 0.1, POWER_VOLTAGE_V)
     reference = np.where(t < 0.1e-6, 0.0, POWER_REFERENCE_A)
-    write_wrdata(folder / "power.txt", "time", t, {"supply": supply, "vsupply": vsupply, "reference": reference})
+    drift, vref = quiet_start(t)
+    write_wrdata(folder / "power.txt", "time", t, {"supply": supply, "vsupply": vsupply, "reference": reference,
+                                                   "v(out)": 0.7 + drift, "vref": vref})
 
 
 def test_power_figure(tmp_path):
     write_power(tmp_path)
-    result = post.power(tmp_path)["power_mw"]
+    figures = post.power(tmp_path)
+    result = figures["power_mw"]
+    assert figures["op_drift_mv"] == pytest.approx(expected_drift_mv(), abs=1e-9)
     expected = POWER_VOLTAGE_V * (POWER_SUPPLY_A + POWER_REFERENCE_A) * 1e3
     print(f"power_mw = {result:.6f} (expected {expected:.6f})")
     assert result == pytest.approx(expected, rel=1e-6)
@@ -392,6 +425,9 @@ def write_loop(folder, loop):
 def write_loops(folder, bench):
     for loop in BENCH_LOOPS[bench]:
         write_loop(folder, loop)
+    t = np.linspace(0, 1e-6, 501)
+    drift, vref = quiet_start(t)
+    write_wrdata(folder / f"{bench}_drift.txt", "time", t, {"v(out)": 0.7 + drift, "vref": vref})
 
 
 def test_tian_runs_recover_loop_gain():
@@ -407,7 +443,9 @@ def test_single_loop_margin(tmp_path, bench):
     figures = getattr(post, bench)(tmp_path)
     margin, crossover = two_pole_margin(bench)
     print(f"{bench}: {figures} (exact {margin:.3f} deg at {crossover / 1e6:.4f} MHz)")
-    assert list(figures) == ["pm_deg", "crossover_mhz"]
+    assert list(figures) == ["pm_deg", "crossover_mhz", "crossings", "op_drift_mv"]
+    assert figures["op_drift_mv"] == pytest.approx(expected_drift_mv(), abs=1e-9)
+    assert figures["crossings"] == 1
     assert figures["pm_deg"] == pytest.approx(margin, abs=0.05)
     assert figures["crossover_mhz"] == pytest.approx(crossover * 1e-6, rel=1e-3)
 
@@ -416,7 +454,8 @@ def test_shaper_margins(tmp_path):
     write_loops(tmp_path, "shaper_pm")
     figures = post.shaper_pm(tmp_path)
     print("shaper_pm", figures)
-    assert len(figures) == 6
+    assert len(figures) == 10
+    assert figures["op_drift_mv"] == pytest.approx(expected_drift_mv(), abs=1e-9)
     for loop in BENCH_LOOPS["shaper_pm"]:
         margin, crossover = two_pole_margin(loop)
         name = loop.removesuffix("_pm")
@@ -435,6 +474,43 @@ def test_loop_runs_on_different_grids(tmp_path):
         post.preamp_pm(tmp_path)
 
 
+# preamp bench
+
+PREAMP_STEP_V = 0.05
+PREAMP_DECAY_S = 200e-9
+
+
+def write_preamp(folder):
+    t = time_grid((0, 1.99e-6, 5e-9), (1.99e-6, 2.6e-6 + 0.1e-9, 0.2e-9))
+    start = 2e-6 + CENTROID_S
+    x = np.clip((t - start) / TAU, 0, None)
+    pulse = PREAMP_STEP_V * (1 - np.exp(-x)) * np.exp(-np.clip(t - start, 0, None) / PREAMP_DECAY_S)
+    drift, vref = quiet_start(t)
+    write_wrdata(folder / "preamp.txt", "time", t, {"v(pre)": 0.74 + pulse + drift, "vref": vref})
+
+
+def test_preamp_gain(tmp_path):
+    write_preamp(tmp_path)
+    figures = post.preamp(tmp_path)
+
+    # the first-order rise against the decay peaks where their slopes cancel
+    rate = 1 / TAU
+    t_peak = TAU * math.log(1 + rate * PREAMP_DECAY_S)
+    peak = PREAMP_STEP_V * (1 - math.exp(-t_peak / TAU)) * math.exp(-t_peak / PREAMP_DECAY_S)
+    print(f"preamp {figures}: step {PREAMP_STEP_V * 100:.4f} mV/fC, peak {peak * 100:.4f} mV/fC "
+          f"at {t_peak * 1e9:.2f} ns")
+    assert list(figures) == ["gain_mv_per_fc", "step_mv_per_fc", "decay_ns", "rise_ns", "op_drift_mv"]
+    assert figures["gain_mv_per_fc"] == pytest.approx(peak * 1e3 / 10, rel=1e-4)
+
+    # the pulse's area is step x decay^2 / (decay + rise), so the corrected step is step / (1 + rise / decay)
+    assert figures["step_mv_per_fc"] == pytest.approx(PREAMP_STEP_V * 1e2 / (1 + TAU / PREAMP_DECAY_S), rel=1e-4)
+
+    # the tail, 150 ns on, has lost its rise term to within 1e-3
+    assert figures["decay_ns"] == pytest.approx(PREAMP_DECAY_S * 1e9, rel=3e-3)
+    assert figures["rise_ns"] == pytest.approx(t_peak * 1e9, abs=0.2)
+    assert figures["op_drift_mv"] == pytest.approx(expected_drift_mv(), abs=1e-9)
+
+
 # missing and damaged files
 
 WRITERS = {
@@ -444,9 +520,10 @@ WRITERS = {
     "undershoot": (write_undershoot, ["undershoot.txt"]),
     "testcap": (write_testcap, ["testcap.txt", "testcap_ct.txt"]),
     "power": (write_power, ["power.txt"]),
-    **{bench: (lambda folder, bench=bench: write_loops(folder, bench), [f"{loop}_{run}.txt" for loop in loops
-                                                                         for run in "vi"])
+    **{bench: (lambda folder, bench=bench: write_loops(folder, bench),
+               [f"{loop}_{run}.txt" for loop in loops for run in "vi"] + [f"{bench}_drift.txt"])
        for bench, loops in BENCH_LOOPS.items()},
+    "preamp": (write_preamp, ["preamp.txt"]),
 }
 BENCH_FILES = [(bench, name) for bench, (_, names) in WRITERS.items() for name in names]
 
@@ -562,7 +639,8 @@ def test_command_line(tmp_path):
     good = run("power")
     print(f"power: exit {good.returncode}, {good.stdout.strip()}")
     assert good.returncode == 0
-    assert good.stdout == f"power_mw = {POWER_VOLTAGE_V * (POWER_SUPPLY_A + POWER_REFERENCE_A) * 1e3:.6g}\n"
+    assert good.stdout == (f"power_mw = {POWER_VOLTAGE_V * (POWER_SUPPLY_A + POWER_REFERENCE_A) * 1e3:.6g}\n"
+                           f"op_drift_mv = {expected_drift_mv():.6g}\n")
 
     bad_name = run("nonsense")
     missing = run("enc")

@@ -51,3 +51,35 @@ The detector's PWL pulse had an area of 3.8 ns times its height, so it delivered
 ## Baseline buffer offset of 48 mV at slow_cold
 
 A buffered vref port was added for the converter, but the offset of `out` from it was 10 mV at typical and 48 mV at slow_cold, up to 74 mV under mismatch, because the Nx=2 replica's current gain is 8% below the input device's and the second integrator amplifies the integrators' offsets. It was taken out and stays on the pending list; the attempt is recorded under doc/attempts.
+
+## Peaking time under 40 ns at the cold fast-passive crossing
+
+The peaking time was 37.7 ns at ss with bcs passives and wcs hbt, -40 C and 3.0 V, and 36.7 ns at 3.6 V, while the locked corners read 44.2 to 49.2 ns. With a constant reference current the npn's gm (IC/VT) and the amplifiers' gm rise in the cold, which is where the locked slow_cold corner puts the slow passives, so there they cancel, and at the crossing they add. The reference current is now PTAT (10 uA at 27 C), so the npn's gm holds still over temperature, and the integrator capacitors were enlarged to centre the peaking time. It spans 41.4 to 58.2 ns over the locked corners and 42.0 to 54.8 ns over the crossings (function bench). The attempts are recorded under doc/attempts.
+
+## INL of 1 to 2 % at the cold fast-passive crossing
+
+Two parts bent the 40 fC pulse at ss with bcs passives and wcs hbt at -40 C. The out limiter's level was an absolute 1.3 V from 10 uA in 130k of rppd, 1.15 V there, and the top of a 40 fC pulse at pre came within 10 mV of it, so the follower's source was starved. The buffer's class-A pull-up (13 times its bias) slewed on the rising edge, which had moved most when its bias was 10 uA. The limiter first moved to a VBE multiplier (1.6 VBE), which follows pre's rest level over temperature, and then above the vref replica's collector (next entry). The buffer runs at 15 uA. INL is at most 0.45 % at that crossing (inl bench).
+
+## Buffer phase margin of 50 degrees at 20 uA
+
+The first mend of the buffer's slew doubled its bias to 20 uA, like the second integrator's. Its unity-gain loop then crossed over at 204 MHz with 50.2 degrees at typical (shaper_pm bench). At 15 uA it crosses at 145 MHz with 62.1 degrees, and the slew still holds INL under 0.5 % at the fast-passive crossing.
+
+## Fold clamp conducting in operation
+
+The fold clamp's gate sat 0.15 V above the cascode gate, and the clamp took 4.7 uA of the fold source's current at typical, 8.0 uA at fast_hot, a share of the signal current and of the noise at the fold node. The gate now sits 0.2 V above the cascode gate with 10 pF across its 20k, and the clamp carries 1.59 uA at typical, 1.07 uA at slow_cold and 2.59 uA at fast_hot (`clamp_ua` of the function bench). VCE from the supply ramp on is at most 1.23 V at the locked corners.
+
+## Function bench probes lost on the extracted preamplifier
+
+Once the channel simulated the extracted preamplifier, the function bench stopped with "no such vector headroom", because the sink's and the fold clamp's operating-point values had been read by device name, and the extraction splits each device into fingers with names of its own. The bench now holds copies of the sink and the clamp, each driven to the terminal voltages of the real device by voltage-controlled sources, and reads the sink's Vdsat and the clamp's current from those. On the schematic the copies give the same figures as the devices themselves (0.16598 V and 1.5929 uA at typical).
+
+## Limiter inside pre's rest level on slow npns at 85 C
+
+The VBE multiplier followed VBE but not the base current in Rf, which a slow npn corner at 85 C raises to 0.34 to 0.42 V. There pre rested at 1.0 to 1.1 V against a limit of about 1.05 V, and INL read 2.8 % at tt with wcs hbt and 6.2 % at ff with wcs passives and hbt (inl bench at those two cases). The limit is now 0.42 V above the vref replica's collector, which carries the base current in Rrep as pre does in Rf, and INL reads 0.28 and 0.95 % there. The second case still misses, for another reason, and is on the pending list.
+
+## lv follower at 1.51 V in the other power-up order
+
+With the limit above the replica's collector, the lv follower reached 1.46 V at typ and, with iref before the supply, 1.51 V at slow_cold. At power-up the replica's collector sits at its clamp, about 0.25 V above its working level, for about a microsecond while the replica's base charges through Rrep, and the limit followed it. The limiter also passes only the 15 to 20 uA that Rf and the pole-zero network draw then, so pre stands about 0.12 V above the limiter's reference. The limiter's gate now has a 2 us filter (400k and 5 pF), and the follower's drain returns through 2k. The lv follower now peaks at 1.21 to 1.31 V in both orders (function and function_iref_first benches).
+
+## Test-capacitor gain 2.6 % off on the extracted preamplifier
+
+The testcap bench took Ct from a schematic copy of the cap_cmim. The drawn preamplifier also couples cal to in through its wiring, 0.51 fF beside the 20.02 fF of the device, and the gain error read 2.60 % at typ, 2.28 % at slow_cold and 2.99 % at fast_hot. The bench now measures Ct as drawn on a second preamplifier on the same supplies, driven at cal with its input held, and the error is 0.05 to 0.17 %.

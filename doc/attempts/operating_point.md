@@ -38,3 +38,7 @@ The clamp as it stands in the project was then checked on the netlists of six de
 | enc, preamp_pm and shaper_pm, mismatch seeds 1 to 10, three corners, without rshunt | 90 | 90 |
 
 Every bench was then run at every locked corner with `signoff sim signoff/nagrin.toml BENCH --corner CORNER`, the undershoot bench with its 10 mismatch samples at each corner. No run log holds "Transient op started", and `signoff run signoff/nagrin.toml` notes no transient fallback.
+
+## Drift from the operating point
+
+Each DC-start bench now runs a transient from its operating point and prints `op_drift_mv`, the largest peak-to-peak move of out or vref over the first 0.9 us, which a row of the project's own holds under 1 mV. On the extracted preamplifier it reads at most 0.0046 mV over every bench at the three locked corners, the undershoot bench's mismatch samples and the crossings (`signoff sim` of each bench). A transient operating point of ngspice's default 10 us would leave vref, whose filter takes 3.2 to 3.9 us, moving by many millivolts over that window.
