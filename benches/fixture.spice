@@ -1,4 +1,4 @@
-* channel bench fixture
+* bench fixture: supply, reference, test step and detector
 
 * supply and bond wires
 vsup vdd_b 0 pwl(0 {sup0} {ramp} {vdd})
@@ -22,6 +22,3 @@ rcal cal_s cal 50
 * detector, returned on the vssq side
 cdet in vssq_w {cdet}
 ileak in vssq_w 1n
-
-* converter input
-cload out 0 2p

@@ -1,4 +1,5 @@
 * preamp: the preamplifier alone, 10 fC into 5 pF with 1 nA
+.param sup0={vdd} ramp=1u iref0=10u iref_on=0 tcal=1 cal_step=0 cdet=5p
 .param tq=2u q=10f
 
 * bias, the pole-zero network and the first integrator as load
@@ -7,27 +8,8 @@
 .include cells/nagrin_ota.spice
 .include cells/nagrin_integrator1.spice
 
-* supply and bond wires
-vsup vdd_b 0 {vdd}
-lvdd vdd_b vdd_w 1n
-rvdd vdd_w vdd 0.1
-lvss vss vss_w 1n
-rvss vss_w 0 0.1
-lvssq vssq vssq_w 1n
-rvssq vssq_w 0 0.1
-
-* reference current, PTAT: 10 uA at 27 C, with 10 MEG and 1 pF of source impedance
-biref 0 iref i = 10u * (temper + 273.15) / 300.15
-riref iref 0 10meg
-ciref iref 0 1p
-
-* test input held at rest through 50 ohm
-vcal cal_s 0 1
-rcal cal_s cal 50
-
-* detector, returned on the vssq side
-cdet in vssq_w 5p
-ileak in vssq_w 1n
+* supply, reference, test step at rest and detector
+.include benches/fixture.spice
 .include benches/detector.spice
 
 * device under test

@@ -136,9 +136,9 @@ def exponential_decay(t, v, t_charge, baseline, window):
     """Amplitude at t_charge and time constant of a tail v = baseline + A exp(-(t - t_charge) / tau).
 
     The tail is fitted by least squares on log(v - baseline) over window, which
-    must lie after the rise. Extrapolating back to the charge gives a
-    charge-sensitive amplifier's charge gain without the loss to its own decay
-    during the rise.
+    must lie after the rise. Note that the amplitude extrapolated back to the
+    charge reads high by the delay of the rise, so it is not a charge gain by
+    itself.
     """
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)

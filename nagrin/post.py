@@ -19,12 +19,12 @@ PEAK_SEARCH_S = 1e-6
 DRIFT_WINDOW_S = (0.0, 0.9e-6)
 
 
-def _pulse_at(data, charge_time, baseline=BASELINE_S):
+def _pulse_at(data, charge_time, baseline=BASELINE_S, signal="v(out)"):
     """The pulse of the charge at charge_time alone: its peak is sought within PEAK_SEARCH_S."""
     t_charge = charge_time + CHARGE_CENTROID_S
     window = (charge_time - baseline, charge_time - GUARD_S)
     until = data["time"] <= charge_time + PEAK_SEARCH_S
-    return measure.pulse(data["time"][until], data["v(out)"][until], t_charge, window)
+    return measure.pulse(data["time"][until], data[signal][until], t_charge, window)
 
 
 def _near(data, name, start, stop):
@@ -176,15 +176,14 @@ def preamp(folder):
     charge_time = 2e-6
     t_charge = charge_time + CHARGE_CENTROID_S
     t, pre = data["time"], data["v(pre)"]
-    shot = measure.pulse(t, pre, t_charge, (charge_time - BASELINE_S, charge_time - GUARD_S))
+    shot = _pulse_at(data, charge_time, signal="v(pre)")
     tail = measure.exponential_decay(t, pre, t_charge, shot.baseline,
                                      (t_charge + PREAMP_FIT_S[0], t_charge + PREAMP_FIT_S[1]))
 
-    # integrate the pulse and close it with the fitted tail
-    after = t >= t_charge
+    # integrate the pulse from the charge on and close it with the fitted tail
+    times = np.concatenate(([t_charge], t[t > t_charge]))
     beyond = tail.amplitude * tail.time_constant * math.exp(-(t[-1] - t_charge) / tail.time_constant)
-    area = np.trapezoid(np.interp(np.concatenate(([t_charge], t[after])), t, pre) - shot.baseline,
-                        np.concatenate(([t_charge], t[after]))) + beyond
+    area = np.trapezoid(np.interp(times, t, pre) - shot.baseline, times) + beyond
     return {
         "gain_mv_per_fc": measure.charge_gain_mv_per_fc(shot.amplitude, 10.0),
         "step_mv_per_fc": measure.charge_gain_mv_per_fc(area / tail.time_constant, 10.0),
