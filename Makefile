@@ -2,10 +2,10 @@
 PYTHON ?= python3
 CONFIG := signoff/nagrin.toml
 CORNERS := typ slow_cold fast_hot
-BENCHES := function enc inl undershoot preamp_pm shaper_pm replica_pm testcap power
+BENCHES := function enc inl undershoot baseline preamp_pm shaper_pm servo_pm replica_pm testcap power
 PRINT_PENDING = echo "signoff/pending:"; cat signoff/pending
 
-.PHONY: typical test deps npn-table gds rules tests signoff pending corners lock other-order crossings layout-plot
+.PHONY: typical test deps npn-table gds rules tests signoff pending corners lock other-order crossings layout-plot baseline-causes plots
 
 # main job: every bench at the typical corner
 typical: deps gds
@@ -61,15 +61,23 @@ corners: deps gds
 other-order: deps gds
 	@for corner in $(CORNERS); do signoff sim $(CONFIG) function_iref_first --corner $$corner || exit 1; done
 
+# each stage's share of the quiescent offset of out, on the schematic (outside CI)
+baseline-causes: deps
+	@for corner in $(CORNERS); do signoff sim $(CONFIG) baseline_causes --corner $$corner --schematic || exit 1; done
+
 # each block's shortest bench at the crossings of the ranges and two slow-npn hot cases (outside CI); one job per bench
 CROSSINGS := slow_cold ff_hot_low ss_fastrc_low ss_fastrc_high ff_slowrc_low ff_slowrc_high tt_slowhbt_hot ff_slowall_hot
-CROSSING_BENCHES := function inl preamp_pm shaper_pm replica_pm
+CROSSING_BENCHES := function inl preamp_pm shaper_pm servo_pm replica_pm baseline
 crossings: deps gds
 	@mkdir -p build/crossings
 	@for bench in $(CROSSING_BENCHES); do ( for corner in $(CROSSINGS); do \
 	  signoff sim benches/crossings.toml $$bench --corner $$corner > build/crossings/$$bench-$$corner.log 2>&1 \
 	    || echo "$$bench at $$corner: a row missed or a run failed"; done ) & done; wait
 	@grep -H " = " build/crossings/*.log
+
+# the datasheet's curves from the last sign-off run (make test), committed with this script
+plots:
+	$(PYTHON) -m nagrin.plots --runs build/signoff/nagrin/spec --npn build/npn --out doc
 
 # copy the locked limits from the shared tree (never run by CI)
 lock:

@@ -4,10 +4,7 @@
 .include benches/fixture.spice
 .include benches/channel.spice
 .include benches/detector.spice
-
-* leakage shot noise: 2kT/(q 1nA) at every temperature, AC-coupled
-rleak in nleak 51.73meg tc1=3.3317e-3
-cleak nleak vssq_w 1
+.include benches/leakage.spice
 
 .control
 set wr_singlescale

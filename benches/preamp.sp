@@ -13,14 +13,23 @@
 .include benches/detector.spice
 
 * device under test
-xbias iref vdd vss vssq vsrc vbp vsink vcasc vclf vlim ib1 ib2 ib3 vref rep rep nagrin_bias
+xbias iref vdd vss vssq vsrc vbp vsink vcasc vclf vlim ib1 ib2 ib3 ib4 ib5 vref rep rep nagrin_bias
+.subckt dut in cal pre vdd vss vssq vsrc vbp vsink vcasc vclf vlim
 xpre in cal pre pre vdd vss vssq vsrc vbp vsink vcasc vclf vlim nagrin_preamp
+.ends dut
+xdut in cal pre vdd vss vssq vsrc vbp vsink vcasc vclf vlim dut
 xpzc pre x sum1 vss nagrin_pzc
 xint1 sum1 int1 int1 vref ib1 vdd vss nagrin_integrator1
 
 * unused bias outputs, each into a diode-connected NMOS as the next amplifier's tail mirror
 xmt2 ib2 ib2 vss vss sg13_hv_nmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 xmt3 ib3 ib3 vss vss sg13_hv_nmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xmt4 ib4 ib4 vss vss sg13_hv_nmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xmt5 ib5 ib5 vss vss sg13_hv_nmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+
+* Hold the npn's thermal node at ambient while the operating point search starts, as the channel's.
+* The preamplifier sits in a wrapper so that the node keeps its hierarchical name.
+.nodeset v(xdut.xpre.xq1.t)=0
 
 .save v(pre) v(vref)
 .control

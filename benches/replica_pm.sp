@@ -13,6 +13,8 @@ vpre prefb pre 0
 vint1 int1fb int1 0
 vint2 int2fb int2 0
 vout outfb out 0
+vbase basefb basebuf 0
+vcorr corrfb corr 0
 
 .control
 set wr_singlescale

@@ -9,8 +9,15 @@
 * driven at cal with its input held, because the drawn wiring couples cal to in beside the 20 fF
 vctcal ctcal 0 dc 0 ac 1
 vct ctin 0 dc 0
-xctcopy ctin ctcal ctout ctout vdd vss vssq xch.xcore.vsrc xch.xcore.vbp xch.xcore.vsink xch.xcore.vcasc
-+ xch.xcore.vclf xch.xcore.vlim nagrin_preamp
+.subckt ctcopy in cal out vdd vss vssq vsrc vbp vsink vcasc vclf vlim
+xpre in cal out out vdd vss vssq vsrc vbp vsink vcasc vclf vlim nagrin_preamp
+.ends ctcopy
+xctcopy ctin ctcal ctout vdd vss vssq xch.xcore.vsrc xch.xcore.vbp xch.xcore.vsink xch.xcore.vcasc
++ xch.xcore.vclf xch.xcore.vlim ctcopy
+
+* Hold the copy's npn thermal node at ambient while the operating point search starts, as the channel's.
+* The copy sits in a wrapper so that the node keeps its hierarchical name.
+.nodeset v(xctcopy.xpre.xq1.t)=0
 
 .save v(out) v(xch.xcore.vref) v(cal) i(vct)
 .control

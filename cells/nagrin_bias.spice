@@ -1,5 +1,5 @@
 * nagrin_bias
-.subckt nagrin_bias iref vdd vss vssq vsrc vbp vsink vcasc vclf vlim ib1 ib2 ib3 vref repnet repbase
+.subckt nagrin_bias iref vdd vss vssq vsrc vbp vsink vcasc vclf vlim ib1 ib2 ib3 ib4 ib5 vref repnet repbase
 
 * reference diode, 10 uA from iref
 xmn0c iref iref n0 vss sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.7u pd=8.7u
@@ -27,6 +27,12 @@ xmp3 pc3 vbp vdd vdd sg13_hv_pmos w=12u l=2u ng=3 as=4.08p ad=4.08p ps=25.05u pd
 xmp3c ib3 pd0 pc3 vdd sg13_hv_pmos w=12u l=2u ng=3 as=4.08p ad=4.08p ps=25.05u pd=25.05u
 * 15 uA for the buffer: at 10 uA its pull-up slewed on 40 fC at the cold fast-passive crossing (INL 2.6 %),
 * and at 20 uA its phase margin fell to 50 degrees
+xmp8 pc8 vbp vdd vdd sg13_hv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7u
+xmp8c ib4 pd0 pc8 vdd sg13_hv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7u
+* 2.5 uA for the baseline buffer, which drives a DC level only
+xmp9 pc9 vbp vdd vdd sg13_hv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7u
+xmp9c ib5 pd0 pc9 vdd sg13_hv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7u
+* 2.5 uA for the baseline servo
 
 * degenerated source reference, 10 uA
 xmsref vsrcd vsrcd sref vdd sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.7u pd=8.7u

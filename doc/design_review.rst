@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the channel was reviewed before design work by reviewers who had no part in it. The table keeps each finding, its fix and the bench, row or run that covers it. Rows R1 to R7 are the findings of that review, and rows R8 to R13 those of the review of the first cut. Rows C1 to C4 are the cases of a second reading of the plan, each kept where it held. Rows A1 to A4 are changes that the first cut made to the plan, listed with the run that shows them. Rows A5 to A9 are the changes made at the crossings, and rows B1 to B5 the findings of the review of the changed bias scheme (A5 to A8), by a reviewer who had no part in it and read only the specification and the changed plan. A9 and the replica-referenced limiter of B1 came after that review, as its fixes, and have had no review of their own.
+The plan of the channel was reviewed before design work by reviewers who had no part in it. The table keeps each finding, its fix and the bench, row or run that covers it. Rows R1 to R7 are the findings of that review, and rows R8 to R13 those of the review of the first cut. Rows C1 to C4 are the cases of a second reading of the plan, each kept where it held. Rows A1 to A4 are changes that the first cut made to the plan, listed with the run that shows them. Rows A5 to A9 are the changes made at the crossings, and rows B1 to B5 the findings of the review of the changed bias scheme (A5 to A8), by a reviewer who had no part in it and read only the specification and the changed plan. A9 and the replica-referenced limiter of B1 came after that review, as its fixes, and have had no review of their own. Row A10 is the baseline servo and port, and rows D1 to D6 are the findings of its review, by a reviewer who had no part in it and worked cases by hand from the specification, the changed plan, the netlists and the stored runs, without simulating. Row A11 is the model's noise fit, and row A12 a change to every bench's operating point that came with A10.
 
 Figures are from ``signoff sim signoff/nagrin.toml BENCH --corner CORNER``, one bench at one corner, on the extracted preamplifier, as listed in the README's table of results, unless a row says otherwise. Crossing figures are from ``make crossings`` (``signoff sim benches/crossings.toml BENCH --corner CORNER``).
 
@@ -97,8 +97,8 @@ Figures are from ``signoff sim signoff/nagrin.toml BENCH --corner CORNER``, one 
    * - C4
      - The output baseline follows vref (0.70 to 0.98 V over the corners), and the converter gets no reference for it.
      - drift of up to 10 fC equivalent
-     - Not fixed yet. One attempt, a unity-gain buffer of vref on a new port, left out at 10 to 48 mV from it over the corners and lost three slow_cold operating points, so it was taken out (doc/attempts/baseline_port.md).
-     - ``baseline_port`` on the pending list
+     - A first attempt, a unity-gain buffer of vref on a new port, left out at 10 to 48 mV from it over the corners and was taken out. The second attempt measured the causes and closes the offset with a servo (A10). The records are in doc/attempts/baseline_port.md.
+     - ``baseline_offset`` and ``baseline_offset_mismatch`` rows of the project's own (within 5 mV; -0.08 to 0.03 mV, and -3.75 to 1.39 mV over 10 samples at each corner)
    * - A1
      - The clamp on the high-impedance node, gate at 0.3 V, let the node reach 1.76 V and VCE 1.91 V when iref arrived. A fixed-gate clamp cannot hold the node under about 0.95 V and still leak under 10 nA at the 40 fC peak at slow_cold.
      - breaks a requirement at power-up
@@ -144,6 +144,51 @@ Figures are from ``signoff sim signoff/nagrin.toml BENCH --corner CORNER``, one 
      - blocks peaking_time
      - Cf1 1.1 pF, Cf2 0.233 pF and Rf2 61.9k centre it, and a 2k resistor in the lv follower's drain (after B1) takes 0.23 to 0.36 V off the follower's VDS.
      - ``peaking_time`` (41.4 to 58.2 ns); ``lv_peak`` (at most 1.31 V)
+   * - A10
+     - out rested 5.1, -3.1 and 12.8 mV off vref at typ, slow_cold and fast_hot, and -11.5 to 33.0 mV over 10 mismatch samples at typ. The replica's current gain matched within 0.3 %. The fold clamp's 1.1 to 2.6 uA and each npn's emitter-area spread moved pre from the replica, and the second integrator multiplied the amplifiers' offsets by about 7.
+     - no baseline reference for the converter
+     - ``nagrin_servo`` integrates out against the new ``baseline`` port (vref through a 2.5 uA buffer and 2k) with 2 Meg and 5.5 pF, and feeds its output through 500k into the first integrator's summing node, 0.147 of it reaching out (75 us). Its amplifier has twice the pair area and eight times the mirror area of the shaper's. Power rose from 4.02 to 4.38 mW, and the undershoot 1 us after 40 fC to at most 0.142 %.
+     - ``baseline_causes`` bench (outside CI); ``baseline`` rows; ``servo_pm`` and ``baseline_buffer_pm`` rows (at least 63.7 and 67.6 degrees); ``power`` and ``undershoot`` rows
+   * - A11
+     - The model's noise fit on a log grid took the series and parallel densities at 10 kHz to 20 MHz as equals, and the low-frequency rise of the input-referred noise (the servo's and the buffers' noise past the high-pass) read 4 to 6 % high in the model's ENC, with the input capacitance negative at slow_cold.
+     - model_enc margin
+     - Each density is fit with weights of its share of ENC squared (w^2 |H|^2 f for the series term, |H|^2 f for the parallel one), and the input capacitance is the median weighted the same way. The model now reads 1.6 to 3.0 % under the transistors, with 0.21 to 0.28 pF of input capacitance.
+     - ``model_enc`` row (at most 10 %); ``test_fit_kernels_follow_the_shaper``
+   * - A12
+     - The extraction writes the input npn without ``selft=0``, so the kit's self-heating is on in every channel bench. With the servo in place, the baseline bench at fast_hot and the shaper_pm bench at slow_cold each lost the DC operating point: the thermal node went to NaN during gmin stepping, and the transient fallback failed. A ``.nodeset`` on the servo output mended one and broke the other.
+     - every figure of the run
+     - Each configuration's ``[spice]`` options add ``noopiter``, so gmin stepping starts from the initial guess and not from the wild iterate of a failed first Newton iteration, and the benches hold the npn's thermal node at ambient with a ``.nodeset`` while the search starts. ``.nodeset`` lines alone (on the servo output, on the npn's base and collector, on its thermal node) each mended some runs and lost others, the last the baseline and inl benches at ff_slowrc_high. With ``noopiter``, a scratch check of every DC-start bench at the three locked corners and the seven crossings, and of the baseline and undershoot benches over 10 mismatch samples at each locked corner, found every operating point by gmin stepping, with and without the thermal node's ``.nodeset``. The function benches start from every node at 0 V (``uic``), because their operating point at 0 V of supply failed at slow_cold.
+     - ``op_drift_BENCH`` rows; every run of the CI run, with no "Transient op started" in any run log
+   * - D1
+     - At power-up the servo winds up while vref charges: at 30 us after the ramp out rested 24.9 mV off baseline at typ (with Rs = 1 Meg), and it came within 5 mV only about 270 us after power-up (150 us time constant).
+     - costs margin
+     - Rs is now 500k (D5), which halves the time constant to 75 us. At 30 us out rests 35, 10 and 43 mV below baseline at typ, slow_cold and fast_hot, and comes within 5 mV about 0.2 ms after power-up (estimate from the time constant). A fast-settle switch needs a power-up sequence that the channel does not have and is not built. The datasheet tells you to wait 1 ms after power-up before you calibrate.
+     - ``baseline_offset_mv`` of the ``function`` bench; the datasheet's power-up section
+   * - D2
+     - A bench long enough to show the servo settle (3 time constants, 450 us with Rs = 1 Meg) would take about 14 minutes a corner.
+     - CPU time
+     - No such bench. The settle time is stated from the time constant and the offset at 30 us, as an estimate.
+     - none
+   * - D3
+     - The servo holds the mean of out on baseline, so at 200k pulses per second the quiet level sits 1.13 % of the line below baseline. A converter that takes its peaks against the port sees that shift, and it grows with the rate, over 0.2 % from about 35k pulses per second.
+     - breaks the stretch row for a converter that uses the port
+     - The stretch row is taken against a baseline averaged before each pulse, as the model bench and the datasheet state, and the shift against the port is printed beside it (``peak_shift_absolute_pct``). The datasheet asks for a baseline track-and-hold that the trigger freezes above about 30k pulses per second. A servo gated off during pulses would take the shift away, and is not built.
+     - ``model_rate`` (0.007 % and -1.13 % at 200k pulses per second)
+   * - D4
+     - The model's played line was 4.93 keV wide against the 3.34 keV of its ENC, because the baseline was one sample 20 ns before the pulse, whose noise is nearly uncorrelated with the peak's.
+     - costs margin
+     - The baseline is now averaged from 270 to 20 ns before the arrival, and the played line is 3.63 keV. The ``model_line_width`` row stays on the line of Fano and ENC, and both widths are printed.
+     - ``model_rate`` (``line_fwhm_kev``, ``line_fwhm_expected_kev``); ``test_averaged_baseline_adds_less_noise``
+   * - D5
+     - Each nA of leakage over 1 nA lowered the servo output by 19 mV. At fast_hot with the worst mismatch the output neared the 0.2 V where its amplifier's output stage leaves saturation after about 9 nA more (estimate). ``make crossings`` then found it at 0.12 V in one mismatch sample at ff_slowall_hot.
+     - costs margin
+     - Rs is halved to 500k, which doubles the range (10 mV per nA) and raises the noise current of Rs by 1.4, still under a tenth of the leakage's shot noise at the input. Rows of the project's own hold the servo output at 0.3 V or more at every corner and over 10 mismatch samples. It reads at least 0.59 V, about 40 nA from the edge. The datasheet asks for under 5 nA of leakage at 85 C.
+     - ``servo_range`` and ``servo_range_mismatch`` rows
+   * - D6
+     - The stored runs that the review read predate the 2k and the larger servo amplifier, and the crossings did not run the new loops.
+     - stale evidence
+     - Every figure was rerun on the netlist that lands, and ``make crossings`` runs ``servo_pm`` and ``baseline`` as well.
+     - crossings table
    * - B1
      - A slow npn corner at 85 C, which no locked corner holds: the current gain is near 310 and the base current in Rf lifts pre's rest to 1.0 to 1.1 V, inside the VBE multiplier's limit, and 40 fC pulses clip.
      - high
@@ -288,18 +333,18 @@ Highest voltages from the supply ramp on, from ``signoff sim signoff/nagrin.toml
      - lv device, supply first
    * - typ
      - 1.218 V
-     - 1.297 V
+     - 1.292 V
      - 1.217 V
-     - 1.287 V
+     - 1.282 V
    * - slow_cold
-     - 1.231 V
-     - 1.314 V
      - 1.230 V
-     - 1.312 V
+     - 1.296 V
+     - 1.230 V
+     - 1.292 V
    * - fast_hot
      - 1.165 V
-     - 1.214 V
+     - 1.213 V
      - 1.163 V
-     - 1.212 V
+     - 1.211 V
 
-Both orders stay under the 1.4 V (VCE) and 1.5 V (lv) limits at every locked corner. Before the limiter's gate was filtered, the iref-first order reached 1.510 V on the lv follower at slow_cold, while the vref replica's collector sat at its clamp for about a microsecond.
+Both benches start from every node at 0 V (``tran ... uic``), because the operating point search at 0 V of supply failed at slow_cold once the servo was in place, and ngspice fell back to its transient operating point. The figures are from the channel with the servo. Both orders stay under the 1.4 V (VCE) and 1.5 V (lv) limits at every locked corner. Before the limiter's gate was filtered, the iref-first order reached 1.510 V on the lv follower at slow_cold, while the vref replica's collector sat at its clamp for about a microsecond.

@@ -19,7 +19,7 @@ PEAK_SEARCH_S = 1e-6
 DRIFT_WINDOW_S = (0.0, 0.9e-6)
 
 
-def _pulse_at(data, charge_time, baseline=BASELINE_S, signal="v(out)"):
+def pulse_at(data, charge_time, baseline=BASELINE_S, signal="v(out)"):
     """The pulse of the charge at charge_time alone: its peak is sought within PEAK_SEARCH_S."""
     t_charge = charge_time + CHARGE_CENTROID_S
     window = (charge_time - baseline, charge_time - GUARD_S)
@@ -42,7 +42,7 @@ def _op_drift(data, names=("v(out)", "vref")):
 def function(folder):
     data = measure.read_wrdata(folder / "function.txt")
     charge_time, charge_fc = 30e-6, 10.0
-    shot = _pulse_at(data, charge_time)
+    shot = pulse_at(data, charge_time)
 
     # device voltages from the supply ramp on
     vce = np.max([data[name] for name in ("vce", "vce_rep")])
@@ -60,13 +60,15 @@ def function(folder):
         "sink_headroom_v": float(np.mean(_near(data, "headroom", charge_time - BASELINE_S, before))),
         "vref_drift_mv": float(abs(vref[-1] - vref[0]) * 1e3),
         "clamp_ua": float(np.mean(_near(data, "clamp", charge_time - BASELINE_S, before)) * 1e6),
+        "baseline_offset_mv": float(np.mean(_near(data, "v(out)", charge_time - BASELINE_S, before)
+                                            - _near(data, "v(baseline)", charge_time - BASELINE_S, before)) * 1e3),
     }
 
 
 def enc(folder):
     spectrum = measure.read_wrdata(folder / "enc_noise.txt")
     data = measure.read_wrdata(folder / "enc_pulse.txt")
-    shot = _pulse_at(data, 1e-6)
+    shot = pulse_at(data, 1e-6)
     gain_v_per_c = shot.amplitude / 10e-15
     return {
         "enc_e": measure.enc_electrons(spectrum["frequency"], spectrum["onoise_spectrum"], gain_v_per_c),
@@ -77,7 +79,7 @@ def enc(folder):
 
 def inl(folder):
     data = measure.read_wrdata(folder / "inl.txt")
-    shots = [_pulse_at(data, time) for time in INL_TIMES_S]
+    shots = [pulse_at(data, time) for time in INL_TIMES_S]
     amplitudes = [shot.amplitude for shot in shots]
     return {
         "inl_pct": measure.inl_percent(INL_CHARGES_FC, amplitudes),
@@ -89,7 +91,7 @@ def inl(folder):
 def undershoot(folder):
     data = measure.read_wrdata(folder / "undershoot.txt")
     charge_time = 1e-6
-    shot = _pulse_at(data, charge_time)
+    shot = pulse_at(data, charge_time)
     value = measure.undershoot_percent(data["time"], data["v(out)"], charge_time + CHARGE_CENTROID_S,
                                        shot.baseline, shot.amplitude)
     return {"undershoot_pct": value, "op_drift_mv": _op_drift(data)}
@@ -98,9 +100,9 @@ def undershoot(folder):
 def testcap(folder):
     data = measure.read_wrdata(folder / "testcap.txt")
     capacitance = measure.read_wrdata(folder / "testcap_ct.txt")["ct_f"]
-    detector = _pulse_at(data, 1e-6)
+    detector = pulse_at(data, 1e-6)
     step_time = 4e-6
-    calibration = _pulse_at(data, step_time)
+    calibration = pulse_at(data, step_time)
 
     # charge from the step actually seen at the cal pin
     cal = data["v(cal)"]
@@ -119,6 +121,18 @@ def power(folder):
     supply = data["vsupply"]
     value = measure.mean_power_mw(data["time"], [data["supply"], data["reference"]], [supply, supply], (0.5e-6, 1.5e-6))
     return {"power_mw": value, "op_drift_mv": _op_drift(data)}
+
+
+def baseline(folder):
+    data = measure.read_wrdata(folder / "baseline.txt")
+    start, stop = DRIFT_WINDOW_S
+    offset = _near(data, "v(out)", start, stop) - _near(data, "v(baseline)", start, stop)
+    return {
+        "offset_mv": float(np.mean(offset) * 1e3),
+        "baseline_v": float(np.mean(_near(data, "v(baseline)", start, stop))),
+        "correction_v": float(np.mean(_near(data, "corr", start, stop))),
+        "op_drift_mv": _op_drift(data, ("v(out)", "v(baseline)", "vref")),
+    }
 
 
 def _phase_margin(folder, loop):
@@ -153,9 +167,13 @@ def preamp_pm(folder):
 
 def shaper_pm(folder):
     figures = {}
-    for loop in ("integrator1", "integrator2", "buffer"):
+    for loop in ("integrator1", "integrator2", "buffer", "baseline_buffer"):
         figures.update(_margin_figures(_phase_margin(folder, f"{loop}_pm"), f"{loop}_"))
     return {**figures, **_loop_drift(folder, "shaper_pm")}
+
+
+def servo_pm(folder):
+    return {**_margin_figures(_phase_margin(folder, "servo_pm")), **_loop_drift(folder, "servo_pm")}
 
 
 def replica_pm(folder):
@@ -176,7 +194,7 @@ def preamp(folder):
     charge_time = 2e-6
     t_charge = charge_time + CHARGE_CENTROID_S
     t, pre = data["time"], data["v(pre)"]
-    shot = _pulse_at(data, charge_time, signal="v(pre)")
+    shot = pulse_at(data, charge_time, signal="v(pre)")
     tail = measure.exponential_decay(t, pre, t_charge, shot.baseline,
                                      (t_charge + PREAMP_FIT_S[0], t_charge + PREAMP_FIT_S[1]))
 
@@ -194,7 +212,15 @@ def preamp(folder):
 
 
 BENCHES = {bench.__name__: bench for bench in
-           (function, enc, inl, undershoot, testcap, power, preamp_pm, shaper_pm, replica_pm, preamp)}
+           (function, enc, inl, undershoot, testcap, power, baseline, preamp_pm, shaper_pm, servo_pm, replica_pm, preamp)}
+
+
+def print_figures(figures):
+    """Print each figure as 'name = value', and refuse any that is not finite."""
+    for name, value in figures.items():
+        if not np.isfinite(value):
+            raise ValueError(f"{name} is not finite")
+        print(f"{name} = {value:.6g}")
 
 
 def main(argv):
@@ -203,10 +229,7 @@ def main(argv):
         return 2
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     print(f"post {argv[1]}: reading {folder}", file=sys.stderr)
-    for name, value in BENCHES[argv[1]](folder).items():
-        if not np.isfinite(value):
-            raise ValueError(f"{name} is not finite")
-        print(f"{name} = {value:.6g}")
+    print_figures(BENCHES[argv[1]](folder))
     return 0
 
 

@@ -89,6 +89,9 @@ VREF_SLOPE_V_PER_S = -350.0
 LV_TIMES_S = (0.6e-6, 3.1e-6, 30.05e-6)
 
 
+FUNCTION_BASELINE_OFFSET_V = 12.3e-3
+
+
 def write_function(folder, vce_peaks=(1.35, 1.25), lv_peaks=(1.31, 1.38, -1.45), replica_peak=1.30):
     t = time_grid((0, 29.00037e-6, 10e-9), (29.00037e-6, 30.40037e-6, 1e-9))
     ramp = supply_ramp(t)
@@ -123,8 +126,11 @@ def write_function(folder, vce_peaks=(1.35, 1.25), lv_peaks=(1.31, 1.38, -1.45),
     clamp = np.where(quiet, 1.5e-6, 40e-6 * (1 - ramp))
     clamp[after] = 0.1e-6
 
+    # baseline a fixed step under out's rest level, and far off it at power-up
+    baseline = np.where(t > 10e-6, 0.62 * ramp - FUNCTION_BASELINE_OFFSET_V, 0.3 * ramp)
+
     write_wrdata(folder / "function.txt", "time", t,
-                 {"v(out)": out, "vref": vref, "vce": vce, "vce_rep": vce_rep, **lv, "headroom": headroom, "hz": hz,
+                 {"v(out)": out, "v(baseline)": baseline, "vref": vref, "vce": vce, "vce_rep": vce_rep, **lv, "headroom": headroom, "hz": hz,
                   "clamp": clamp})
 
 
@@ -133,12 +139,13 @@ def test_function_figures(tmp_path):
     figures = post.function(tmp_path)
     print("function", figures)
     assert list(figures) == ["gain_mv_per_fc", "peaking_ns", "vce_peak_v", "lv_peak_v", "hz_dc_v",
-                             "sink_headroom_v", "vref_drift_mv", "clamp_ua"]
+                             "sink_headroom_v", "vref_drift_mv", "clamp_ua", "baseline_offset_mv"]
     assert figures["gain_mv_per_fc"] == pytest.approx(FUNCTION_GAIN_V * 1e3 / 10, rel=1e-4)
     assert figures["peaking_ns"] == pytest.approx(PEAKING_NS, abs=0.05)
     assert figures["hz_dc_v"] == pytest.approx(0.40, rel=1e-7)
     assert figures["sink_headroom_v"] == pytest.approx(0.16, rel=1e-7)
     assert figures["clamp_ua"] == pytest.approx(1.5, rel=1e-7)
+    assert figures["baseline_offset_mv"] == pytest.approx(FUNCTION_BASELINE_OFFSET_V * 1e3, rel=1e-6)
 
     # check the vref drift over the microsecond before the charge
     assert figures["vref_drift_mv"] == pytest.approx(abs(VREF_SLOPE_V_PER_S) * 0.99e-6 * 1e3, rel=3e-3)
@@ -343,6 +350,37 @@ def test_testcap_non_finite(tmp_path, monkeypatch):
         post.main(["post", "testcap"])
 
 
+# baseline bench
+
+BASELINE_OFFSET_V = -2.7e-3
+BASELINE_BUMP_V = 0.6e-3
+
+
+def write_baseline(folder):
+    t = np.linspace(0, 1e-6, 501)
+    drift, vref = quiet_start(t)
+    baseline = 0.71 + BASELINE_BUMP_V * plateau(t, 0.6e-6, 100e-9)
+    write_wrdata(folder / "baseline.txt", "time", t,
+                 {"v(out)": 0.71 + BASELINE_OFFSET_V + drift, "v(baseline)": baseline, "vref": vref,
+                  "corr": 0.9 + 0.1 * t / 1e-6})
+
+
+def test_baseline_figures(tmp_path):
+    write_baseline(tmp_path)
+    figures = post.baseline(tmp_path)
+    print("baseline", figures)
+    assert list(figures) == ["offset_mv", "baseline_v", "correction_v", "op_drift_mv"]
+
+    # the mean over 0 to 0.9 us: out's bump adds, baseline's bump subtracts
+    width = np.count_nonzero(plateau(np.linspace(0, 1e-6, 501), 0.2e-6, 100e-9)) / 451
+    expected = BASELINE_OFFSET_V + (OUT_BUMP_V - BASELINE_BUMP_V) * width
+    assert figures["offset_mv"] == pytest.approx(expected * 1e3, rel=1e-3)
+    assert figures["correction_v"] == pytest.approx(0.945, rel=1e-3)
+
+    # baseline's bump is the largest move
+    assert figures["op_drift_mv"] == pytest.approx(BASELINE_BUMP_V * 1e3, rel=1e-9)
+
+
 # power bench
 
 POWER_VOLTAGE_V = 3.3
@@ -381,9 +419,12 @@ LOOPS = {
     "integrator2_pm": ("v(int2fb)", "i(viint2)", 1e3, 400, 30e3, 25e6),
     "buffer_pm": ("v(outfb)", "i(viout)", 1e3, 1500, 50e3, 150e6),
     "replica_pm": ("v(repfb)", "i(virep)", 10, 300, 1e3, 500e6),
+    "baseline_buffer_pm": ("v(basefb)", "i(vibase)", 1e3, 2000, 10e3, 40e6),
+    "servo_pm": ("v(corrfb)", "i(vicorr)", 1, 400, 2e3, 30e6),
 }
-BENCH_LOOPS = {"preamp_pm": ["preamp_pm"], "shaper_pm": ["integrator1_pm", "integrator2_pm", "buffer_pm"],
-               "replica_pm": ["replica_pm"]}
+BENCH_LOOPS = {"preamp_pm": ["preamp_pm"],
+               "shaper_pm": ["integrator1_pm", "integrator2_pm", "buffer_pm", "baseline_buffer_pm"],
+               "servo_pm": ["servo_pm"], "replica_pm": ["replica_pm"]}
 
 
 def tian_runs(loop_gain, load_x=1e-4, load_y=2.5e-4):
@@ -437,7 +478,7 @@ def test_tian_runs_recover_loop_gain():
     np.testing.assert_allclose(recovered, loop_gain, rtol=1e-9)
 
 
-@pytest.mark.parametrize("bench", ["preamp_pm", "replica_pm"])
+@pytest.mark.parametrize("bench", ["preamp_pm", "servo_pm", "replica_pm"])
 def test_single_loop_margin(tmp_path, bench):
     write_loops(tmp_path, bench)
     figures = getattr(post, bench)(tmp_path)
@@ -454,7 +495,7 @@ def test_shaper_margins(tmp_path):
     write_loops(tmp_path, "shaper_pm")
     figures = post.shaper_pm(tmp_path)
     print("shaper_pm", figures)
-    assert len(figures) == 10
+    assert len(figures) == 13
     assert figures["op_drift_mv"] == pytest.approx(expected_drift_mv(), abs=1e-9)
     for loop in BENCH_LOOPS["shaper_pm"]:
         margin, crossover = two_pole_margin(loop)
@@ -520,6 +561,7 @@ WRITERS = {
     "undershoot": (write_undershoot, ["undershoot.txt"]),
     "testcap": (write_testcap, ["testcap.txt", "testcap_ct.txt"]),
     "power": (write_power, ["power.txt"]),
+    "baseline": (write_baseline, ["baseline.txt"]),
     **{bench: (lambda folder, bench=bench: write_loops(folder, bench),
                [f"{loop}_{run}.txt" for loop in loops for run in "vi"] + [f"{bench}_drift.txt"])
        for bench, loops in BENCH_LOOPS.items()},

@@ -1,0 +1,298 @@
+"""Model benches"""
+
+import csv
+import math
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from nagrin import measure, model, post
+
+ROOT = Path(__file__).resolve().parent.parent
+DETECTOR_CAPACITANCES = {"2p": 2e-12, "5p": 5e-12, "10p": 10e-12}
+DETECTOR_F = 5e-12
+NOISE_BAND_HZ = (1e3, 1e8)
+PREAMP_FIT_HZ = (1e3, 3e7)
+LINE_EV = 59.5e3
+SEED = 1
+PULSES = 20000
+RATES = (10e3, 20e3, 50e3, 100e3, 200e3, 500e3)
+STUDY_RATE = 200e3
+ENC_CAPACITANCES_PF = (1, 2, 3, 5, 7, 10, 15, 20)
+
+# pulse-height processing: baseline averaged from 270 to 20 ns before the trigger, pile-up rejection
+PROCESSING = model.Processing(baseline_before=20e-9, baseline_average=250e-9, peak_window=100e-9,
+                              reject_before=300e-9, reject_after=100e-9, reference="local")
+
+# lines of an ngspice log that void a run; gmin stepping after a singular first guess does not
+FAILURES = (r"^\s*error\b", r"transient op started", r"timestep too small", r"simulation\(s\) aborted",
+            r"no such vector")
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+# Decks
+
+def _inline(path):
+    lines = []
+    for line in (ROOT / path).read_text().splitlines():
+        match = re.match(r"\s*\.include\s+(\S+)\s*$", line, re.IGNORECASE)
+        if match and not Path(match.group(1)).is_absolute():
+            lines += _inline(match.group(1))
+        else:
+            lines.append(line)
+    return lines
+
+
+def deck_text(bench, replacements=None):
+    """The bench with its includes inlined, behind the corner's header and netlist."""
+    title, *body = _inline(bench)
+    text = "\n".join(body)
+    for old, new in (replacements or {}).items():
+        if old not in text:
+            raise ValueError(f"{bench}: {old!r} not found")
+        text = text.replace(old, new)
+    header = [title, f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}"]
+    return "\n".join(header + [text]) + "\n"
+
+
+def run_deck(bench, folder, replacements=None):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.sp").write_text(deck_text(bench, replacements))
+    with open(folder / "run.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    text = (folder / "run.log").read_text()
+    if result.returncode != 0:
+        raise SimulationError(f"{folder}: ngspice exited with {result.returncode}")
+    for pattern in FAILURES:
+        found = re.search(pattern, text, re.IGNORECASE | re.MULTILINE)
+        if found:
+            line = text[text.rfind("\n", 0, found.start()) + 1:text.find("\n", found.end())]
+            raise SimulationError(f"{folder / 'run.log'}: {line.strip()}")
+    print(f"model bench: {bench} done in {folder.name}", file=sys.stderr)
+    return folder
+
+
+def run_decks(jobs):
+    """Run (bench, folder, replacements) jobs, three at a time."""
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        return list(pool.map(lambda job: run_deck(*job), jobs))
+
+
+# Block models from the runs
+
+def preamp_fit(freq, transimpedance, band=PREAMP_FIT_HZ):
+    """H(s) = 1 / (a0 + a1 s + a2 s^2): the preamplifier's gain, decay and rise poles, by a linear fit of 1/H."""
+    inside = (freq >= band[0]) & (freq <= band[1])
+    s = 2j * np.pi * freq[inside]
+    h = transimpedance[inside]
+    design = np.column_stack([h, h * s, h * s**2])
+    design = np.vstack([design.real, design.imag])
+    target = np.concatenate([np.ones(h.size), np.zeros(h.size)])
+    scale = np.linalg.norm(design, axis=0)
+    a0, a1, a2 = np.linalg.lstsq(design / scale, target, rcond=None)[0] / scale
+    poles = np.roots([a2, a1, a0])
+    return model.Rational(1 / a0, poles=poles)
+
+
+def noise_table(folders, path):
+    """Input-referred current density at each detector capacitance, A^2/Hz, as one table."""
+    columns = {}
+    for name, folder in folders.items():
+        data = measure.read_wrdata(folder / "model_noise.txt")
+        if "frequency" in columns and not np.array_equal(columns["frequency"], data["frequency"]):
+            raise ValueError(f"{folder}: the noise runs differ in frequency")
+        columns["frequency"] = data["frequency"]
+        columns[f"inoise_{name}"] = data["inoise_spectrum"] ** 2
+    names = list(columns)
+    rows = np.column_stack([columns[name] for name in names])
+    np.savetxt(path, rows, header=" ".join(names), comments="", fmt="%.9e")
+    return path
+
+
+def block_models(folder):
+    """Noise, input capacitance and transfer of the model from the block runs at this corner."""
+    folders = {name: folder / f"noise_{name}" for name in DETECTOR_CAPACITANCES}
+    run_decks([("benches/model_noise.sp", path, {"cdet=5p": f"cdet={name}"}) for name, path in folders.items()])
+
+    # preamplifier fit and shaper transfer at 5 pF
+    ac = measure.read_wrdata(folders["5p"] / "model_ac.txt")
+    preamp = preamp_fit(ac["frequency"], ac["pre"])
+    shaper = model.Sampled(ac["frequency"], ac["v(out)"] / ac["pre"])
+    transfer = model.Cascade(preamp, shaper)
+
+    # noise densities, fit where the shaper takes its noise
+    names = [f"inoise_{name}" for name in DETECTOR_CAPACITANCES]
+    table = model.read_noise_table(noise_table(folders, folder / "noise_table.txt"), ["frequency", *names])
+    freq = table["frequency"]
+    gain2 = np.abs(transfer.response(freq)) ** 2
+    kernels = ((2 * np.pi * freq) ** 2 * gain2 * freq, gain2 * freq)
+    noise, input_capacitance = model.fit_input_noise(
+        freq, list(DETECTOR_CAPACITANCES.values()), [table[name] for name in names], NOISE_BAND_HZ, kernels)
+    return noise, input_capacitance, preamp, transfer
+
+
+def preamp_figures(preamp):
+    taus = sorted((-1 / preamp.poles).real)
+    decay, rise = taus[-1], taus[0]
+    return {
+        "preamp_mv_per_fc": abs(preamp.gain) / decay * 1e-12,
+        "preamp_decay_ns": decay * 1e9,
+        "preamp_rise_ns": rise * 1e9,
+    }
+
+
+def noise_figures(noise, input_capacitance):
+    return {
+        "series_white_nv_rthz": math.sqrt(noise.series_white) * 1e9,
+        "series_flicker_corner_khz": noise.series_flicker / noise.series_white * 1e-3,
+        "parallel_white_pa_rthz": math.sqrt(noise.parallel_white) * 1e12,
+        "input_capacitance_pf": input_capacitance * 1e12,
+    }
+
+
+# Benches
+
+def enc_bench(folder):
+    transistor_folder = run_deck("benches/enc.sp", folder / "enc")
+    transistor = post.enc(transistor_folder)
+    shot = post.pulse_at(measure.read_wrdata(transistor_folder / "enc_pulse.txt"), 1e-6)
+    noise, input_capacitance, preamp, transfer = block_models(folder)
+
+    # model ENC at 5 pF; the measured parallel density already holds the leakage shot noise
+    result = model.enc(noise, transfer, input_capacitance + DETECTOR_F)
+    error = (result.total / transistor["enc_e"] - 1) * 100
+
+    # ENC against detector capacitance
+    with open(folder / "enc_capacitance.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["detector_pf", "enc_e"])
+        for capacitance in ENC_CAPACITANCES_PF:
+            writer.writerow([capacitance, model.enc(noise, transfer, input_capacitance + capacitance * 1e-12).total])
+
+    return {
+        "enc_error_pct": abs(error),
+        "enc_error_signed_pct": error,
+        "enc_e": result.total,
+        "transistor_enc_e": transistor["enc_e"],
+        "series_white_e": result.series_white,
+        "series_flicker_e": result.series_flicker,
+        "parallel_e": result.parallel,
+        **noise_figures(noise, input_capacitance),
+        **preamp_figures(preamp),
+        "gain_mv_per_fc": result.peak_per_electron / model.ELECTRON * 1e-12,
+        "transistor_gain_mv_per_fc": transistor["gain_mv_per_fc"],
+        "peaking_ns": model.peaking_time(transfer) * 1e9,
+        "transistor_peaking_ns": shot.peaking_time * 1e9,
+        "line_fwhm_kev": model.line_fwhm_ev(LINE_EV, result.total) * 1e-3,
+    }
+
+
+def charge_gain(folder):
+    data = measure.read_wrdata(run_deck("benches/inl.sp", folder / "inl") / "inl.txt")
+    amplitudes = [post.pulse_at(data, time).amplitude for time in post.INL_TIMES_S]
+    charges = np.array(post.INL_CHARGES_FC) * 1e-15
+    return model.ChargeGain.fit(charges, amplitudes), charges
+
+
+def _shift_pct(train, isolated):
+    return (model.centroid(train.heights) / model.centroid(isolated.heights) - 1) * 100
+
+
+def rate_bench(folder):
+    noise, input_capacitance, _, transfer = block_models(folder)
+    gain, charges = charge_gain(folder)
+
+    # positive pulses, the output noise at 5 pF and the pulse template
+    _, peak = model.impulse_peak(transfer)
+    transfer = model.Cascade(model.Rational(math.copysign(1.0, peak)), transfer)
+    noise_psd = model.output_noise_psd(noise, transfer, input_capacitance + DETECTOR_F)
+    template = model.pulse_template(transfer)
+    enc_e = model.enc(noise, transfer, input_capacitance + DETECTOR_F).total
+
+    # the isolated line, then the trains, all from one seed
+    def play(rate, processing):
+        rng = np.random.default_rng(SEED)
+        if rate == 0:
+            return model.isolated_line(rng, PULSES, LINE_EV, template, noise_psd, gain, processing)
+        return model.play_pulse_train(rng, rate, PULSES, LINE_EV, template, noise_psd, gain, processing)
+
+    absolute = model.Processing(**{**PROCESSING.__dict__, "reference": "absolute"})
+    unrejected = model.Processing(**{**PROCESSING.__dict__, "reject_before": 0.0, "reject_after": 0.0})
+    isolated = {name: play(0, processing) for name, processing in
+                (("local", PROCESSING), ("absolute", absolute), ("unrejected", unrejected))}
+    kev_per_volt = LINE_EV * 1e-3 / model.centroid(isolated["local"].heights)
+
+    rows, study = [], None
+    for rate in RATES:
+        trains = {"local": play(rate, PROCESSING), "absolute": play(rate, absolute),
+                  "unrejected": play(rate, unrejected)}
+        row = {
+            "rate_per_s": rate,
+            "shift_local_pct": _shift_pct(trains["local"], isolated["local"]),
+            "shift_absolute_pct": _shift_pct(trains["absolute"], isolated["absolute"]),
+            "shift_unrejected_pct": _shift_pct(trains["unrejected"], isolated["unrejected"]),
+            "throughput_pct": trains["local"].throughput * 100,
+            "fwhm_kev": model.fwhm(trains["local"].heights) * kev_per_volt,
+        }
+        rows.append(row)
+        print(f"model bench: {rate:.0f} pulses/s, shift {row['shift_local_pct']:.4f} %", file=sys.stderr)
+        if rate == STUDY_RATE:
+            study = row, trains["local"]
+    with open(folder / "rate.csv", "w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=list(rows[0]))
+        writer.writeheader()
+        writer.writerows(rows)
+
+    # spectra of the line, isolated and at the study rate
+    row, train = study
+    edges = np.linspace(50, 70, 201)
+    with open(folder / "spectrum.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["energy_kev", "isolated", "at_rate"])
+        counts_isolated, _ = np.histogram(isolated["local"].heights * kev_per_volt, edges)
+        counts_rate, _ = np.histogram(train.heights * kev_per_volt, edges)
+        for energy, first, second in zip(0.5 * (edges[1:] + edges[:-1]), counts_isolated, counts_rate):
+            writer.writerow([f"{energy:.3f}", first, second])
+
+    return {
+        "peak_shift_pct": abs(row["shift_local_pct"]),
+        "peak_shift_signed_pct": row["shift_local_pct"],
+        "peak_shift_absolute_pct": row["shift_absolute_pct"],
+        "peak_shift_unrejected_pct": row["shift_unrejected_pct"],
+        "throughput_pct": row["throughput_pct"],
+        "throughput_loss_pct": 100 - row["throughput_pct"],
+        "line_fwhm_kev": model.fwhm(isolated["local"].heights) * kev_per_volt,
+        "line_fwhm_at_rate_kev": row["fwhm_kev"],
+        "line_fwhm_expected_kev": model.line_fwhm_ev(LINE_EV, enc_e) * 1e-3,
+        "enc_e": enc_e,
+        "inl_pct": measure.inl_percent(post.INL_CHARGES_FC, gain.peak(charges)),
+    }
+
+
+BENCHES = {"enc": enc_bench, "rate": rate_bench}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: python3 -m nagrin.model_bench {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not os.environ.get(name):
+            print(f"model bench: {name} is not set", file=sys.stderr)
+            return 2
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    print(f"model bench {argv[1]}: corner {os.environ.get('SIGNOFF_CORNER')}, in {folder}", file=sys.stderr)
+    post.print_figures(BENCHES[argv[1]](folder))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

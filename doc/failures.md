@@ -83,3 +83,23 @@ With the limit above the replica's collector, the lv follower reached 1.46 V at 
 ## Test-capacitor gain 2.6 % off on the extracted preamplifier
 
 The testcap bench took Ct from a schematic copy of the cap_cmim. The drawn preamplifier also couples cal to in through its wiring, 0.51 fF beside the 20.02 fF of the device, and the gain error read 2.60 % at typ, 2.28 % at slow_cold and 2.99 % at fast_hot. The bench now measures Ct as drawn on a second preamplifier on the same supplies, driven at cal with its input held, and the error is 0.05 to 0.17 %.
+
+## Integrator return ratios under 1 at 1 kHz with the servo closed
+
+The first shaper_pm run with the servo in place stopped in its post-processing: the return ratio of each integrator and of the buffer read 0.94 at 1 kHz with +90 degrees, and, with the sweep started at 100 kHz instead, the unwrapped phase gave 483 degrees of margin. The servo holds int1, int2 and out at DC, so their local return ratios fall to zero at DC. The bench now closes the servo at DC only (1 MH to its tap and 1 F to ground), which leaves the integrators' loops as they were, and the servo's loop is measured on its own bench (`servo_pm`).
+
+## Baseline buffer phase margin of 54.9 degrees at fast_hot
+
+At 2.5 uA, with the converter's 2 pF straight on its output, the baseline buffer crossed over with 54.9 degrees at fast_hot (shaper_pm). 2k between the buffer and the port, inside the port and outside the buffer's loop, gives 67.6 to 72.9 degrees. A first cut at 5 uA had margin but took the power to 4.54 mW against the 4.6 mW limit.
+
+## out less baseline at -7.4 mV under mismatch
+
+With the shaper's amplifier as the servo's integrator, one of the 10 mismatch samples read -6.9, -6.4 and -7.4 mV at typ, slow_cold and fast_hot (baseline bench), with sigma 2.3 mV. A copy with four times the mirror area read sigma 1.6 mV, and one with four times the pair length no better than before, so the NMOS mirror set most of it. The servo's amplifier now has eight times the mirror area and twice the pair length, through subcircuit parameters of `nagrin_ota`, and reads -3.8 to 1.4 mV (sigma 1.3 mV).
+
+## Operating point lost on the extracted input npn
+
+With the servo in place, the baseline bench at fast_hot found no DC operating point, and ngspice's transient fallback failed with it. The extraction writes the input npn without `selft=0`, so its thermal node is live, and during gmin stepping it went to NaN. The same deck with `selft=0` on that npn converged. A `.nodeset` on the servo output mended that bench and broke shaper_pm at slow_cold. A `.nodeset` on the npn's base and collector mended both, and then lost the baseline and inl benches at the crossing ss_fastrc_high. A `.nodeset` on its thermal node mended those and lost the same two benches at ff_slowrc_high. Both configurations now pass `noopiter`, so gmin stepping starts from the initial guess rather than from the iterate of a failed first Newton iteration, and the benches keep the thermal node's `.nodeset`. A scratch check of every DC-start bench at the locked corners and the crossings, and of two benches over 10 mismatch samples at each locked corner, then found every operating point. The function benches, whose operating point at 0 V of supply also failed once at slow_cold, start from every node at 0 V (`uic`), which is the state before the ramp.
+
+## Model ENC 4 to 6 % high
+
+The first model fit took the input-referred densities from 10 kHz to 20 MHz with equal weights per point, and read 4.4, 6.4 and 4.1 % over the transistors at typ, slow_cold and fast_hot, with the input capacitance at -0.16 pF at slow_cold. Below 100 kHz the input-referred noise rises with the noise of the stages past the servo's high-pass, which the shaper does not pass. The fit now weights each point by its share of ENC squared, and the model reads 2.2, 3.0 and 1.6 % under the transistors (model_enc).

@@ -1,0 +1,136 @@
+# Nagrin charge-sensitive channel
+
+Nagrin is one readout channel for a silicon PIN diode, built in IHP SG13G2 for an X-ray thickness gauge. It integrates the charge of each absorbed photon and returns a positive shaped peak of about 25 mV/fC above a baseline, 50 ns after the charge. You read the peak with a peak stretcher and converter, and you take its baseline from the `baseline` port. The channel runs from 3.0 to 3.6 V over -40 to 85 C, draws 4.4 mW, and reaches an equivalent noise charge of about 400 electrons with a 5 pF detector.
+
+The input device is an npn13G2 at its noise optimum (100 uA at 27 C), folded into sg13_hv PMOS cascodes. Its feedback pair is 200 fF and 1 Meg, so each pulse decays with about 200 ns at the preamplifier. A pole-zero network cancels that decay, and a CR differentiator with two active integrators makes a CR-RC² shape. A unity-gain buffer drives the converter's 2 pF. A slow servo holds the mean of `out` on `baseline`, a buffered copy of an npn replica of the preamplifier's output level.
+
+## Block diagram
+
+```
+          cal ---[Ct 20 fF]---+
+                              |
+   detector --> in ---[npn13G2 > fold > cascode > follower]---+--> pre
+                  |                                          |
+                  +------------[Cf 200 fF || Rf 1 M]---------+
+                                                             |
+                                            [Cd 4 pF || Rpz 50 k]--[Rd]--+
+                                                                         |
+              +-------------------[Rs 500 k]-----------------------------+ sum1
+              |                                                          |
+            corr <--[servo: integrator of out - baseline, 75 us]     [INT1]-->[INT2]-->[BUF]--> out
+                                    ^           ^                                              |
+                                    |           +----------------------------------------------+
+   iref --> bias, vref replica --> [BUF 2.5 uA]--[2k]--> baseline
+```
+
+## Ports
+
+| Port | Direction | Level | Function |
+|---|---|---|---|
+| `in` | input | 0.65 to 0.80 V | detector, npn13G2 base; the detector's signal electrons must arrive here |
+| `cal` | input | 0 to 1 V | test step through Ct; a falling step of ΔV injects Ct·ΔV of the detector's sign |
+| `out` | output | baseline to about 1.85 V | shaped pulse into a 2 pF converter input |
+| `baseline` | output | 0.73 to 0.94 V | the level `out` rests at, through 2k, into a 2 pF converter input |
+| `iref` | input | 10 uA at 27 C | bias current, proportional to absolute temperature (7.77 uA at -40 C, 11.93 uA at 85 C), trimmed to ±3 % |
+| `vdd` | supply | 3.0 to 3.6 V | every block |
+| `vss` | ground | 0 V | every block but the input device's emitter |
+| `vssq` | ground | 0 V | the npn13G2 emitters only; return the detector to it |
+
+## Electrical characteristics
+
+The channel is judged at three corners: typ (tt, 3.3 V, 27 C), slow_cold (ss transistors, wcs resistors, capacitors and hbt, 3.0 V, -40 C) and fast_hot (ff and bcs, 3.6 V, 85 C). The detector is 5 pF with 1 nA of leakage. Minimum and maximum are the extremes over the three corners. Every figure comes from the release's sign-off run (`make test`, which runs `signoff run signoff/nagrin.toml`), from the bench named in the last column. The bench simulates the extracted preamplifier with the schematic of the other blocks ("extracted"), or is the Python model fed by block simulations at the same corner ("model"). Noise figures come from ngspice .noise and are estimates.
+
+| Parameter | Condition | Min | Typ | Max | Unit | Source | Bench |
+|---|---|---|---|---|---|---|---|
+| Charge gain | 10 fC | 21.9 | 25.2 | 28.4 | mV/fC | extracted | function |
+| Peaking time | 10 fC, charge to peak | 41.4 | 48.7 | 58.1 | ns | extracted | function |
+| Equivalent noise charge | 5 pF, 1 nA | 351 | 401 | 442 | e rms | extracted, estimate | enc |
+| Equivalent noise charge | 5 pF, 1 nA | 341 | 392 | 435 | e rms | model, estimate | model_enc |
+| Model against transistors | ENC | -3.0 | -2.2 | -1.6 | % | model | model_enc |
+| Integral nonlinearity | 0.5 to 40 fC, of full scale | 0.20 | 0.21 | 0.24 | % | extracted | inl |
+| Highest output | 40 fC | 1.80 | 1.85 | 1.85 | V | extracted | inl |
+| Undershoot | 1 us after 40 fC, of the peak | 0.047 | 0.054 | 0.073 | % | extracted | undershoot |
+| Undershoot, 10 mismatch samples | worst sample | | | 0.078 | % | extracted | undershoot |
+| Preamplifier phase margin | 2 to 10 pF detector | 75.3 | | | deg | extracted | preamp_pm |
+| Test capacitor Ct | as drawn | 18.6 | 20.5 | 22.5 | fF | extracted | testcap |
+| Test-capacitor gain against detector gain | | 0.05 | 0.05 | 0.15 | % | extracted | testcap |
+| Baseline level | | 0.728 | 0.853 | 0.939 | V | extracted | baseline |
+| out less baseline, quiescent | | -0.09 | -0.02 | 0.03 | mV | extracted | baseline |
+| out less baseline, 10 mismatch samples a corner | | -3.8 | | 1.4 | mV | extracted | baseline |
+| Power | typ only | | 4.38 | | mW | extracted | power |
+| Series white noise | referred to in | 1.60 | 1.81 | 1.98 | nV/√Hz | model, estimate | model_enc |
+| Series 1/f corner | | 70 | 194 | 404 | kHz | model, estimate | model_enc |
+| Parallel white noise | with 1 nA of leakage | 0.25 | 0.30 | 0.33 | pA/√Hz | model, estimate | model_enc |
+| Input capacitance | beside the detector | 0.21 | 0.24 | 0.28 | pF | model | model_enc |
+| Preamplifier decay | at pre | 103 | 183 | 300 | ns | model | model_enc |
+| Width of the 59.5 keV line | Fano and ENC | 2.91 | 3.34 | 3.70 | keV FWHM | model, estimate | model_enc |
+| Width of the 59.5 keV line | played, processing below | | 3.63 | | keV FWHM | model, estimate | model_rate |
+| Peak shift at 200k pulses/s | against the averaged baseline | | 0.007 | | % | model | model_rate |
+| Peak shift at 200k pulses/s | against `baseline` | | -1.13 | | % | model | model_rate |
+| Accepted pulses at 200k pulses/s | pile-up rejection below | | 92.3 | | % | model | model_rate |
+| npn13G2 VCE | from the supply ramp on | | | 1.23 | V | extracted | function |
+| sg13_lv device voltage | from the supply ramp on | | | 1.31 | V | extracted | function |
+
+The gain, the peaking time and the ENC move together with the process and the temperature. The typical figures are the typ corner's, and the model's rate figures are at typ alone.
+
+## Curves
+
+The curves are drawn by `make plots` (`nagrin/plots.py`) from the files that the benches of the sign-off run write.
+
+![Shaped pulse](datasheet_pulse.png)
+
+The shaped pulse of 10 fC at the three corners (enc bench, extracted). The pulse returns to its baseline within about 400 ns.
+
+![ENC](datasheet_enc.png)
+
+Left, the model's ENC against the detector capacitance at each corner (model_enc). Right, the ENC of an ideal CR-RC² at 50 ns with 5 pF against the npn13G2's collector current, from the npn table that `make npn-table` simulates. The channel runs at 100 uA at 27 C.
+
+![INL](datasheet_inl.png)
+
+The deviation of each peak from the best straight line, in % of full scale (inl bench, extracted).
+
+![Spectrum](datasheet_spectrum.png)
+
+The simulated spectrum of the 59.5 keV line of an Am-241 source, 20000 pulses, isolated and at 200k pulses per second (model_rate at typ). Its width is the Fano width (F = 0.1, 3.6 eV per pair) and the ENC in quadrature, widened by the baseline's own noise in the processing below.
+
+![Rate](datasheet_rate.png)
+
+The centroid shift and the share of accepted pulses against the rate (model_rate at typ).
+
+![Preamplifier layout](nagrin_preamp_layout.png)
+
+The drawn preamplifier with Cf, Rf and Ct, 119.45 by 53.50 um.
+
+## Pulse processing and rate
+
+The model plays Poisson trains of the 59.5 keV line into the channel's pulse shape, its noise and its nonlinearity. It takes each peak as the largest sample within 100 ns of the photon's arrival, against a baseline averaged from 270 to 20 ns before the arrival, and it rejects every pulse with another arrival within 300 ns before or 100 ns after it. The arrival is known exactly (an ideal trigger). With this processing the line moves by 0.007 % at 200k pulses per second, and 7.7 % of the pulses are lost to pile-up (`throughput_loss_pct`).
+
+Note that the servo holds the mean of `out`, not its quiet level, on `baseline`. At a rate r the quiet level therefore sits below `baseline` by r times the mean pulse area, about 1.1 % of the line's height at 200k pulses per second. A converter that takes the peak against `baseline` sees that shift, and it moves with the rate. Take the baseline from a track-and-hold of `out` that the trigger freezes before the pulse when the rate is above about 30k pulses per second, where the shift against `baseline` passes 0.2 %.
+
+## Power-up
+
+The servo settles with a time constant of about 75 us. At power-up it winds up while vref charges, and 30 us after the supply ramp `out` rests 10 to 43 mV below `baseline` over the corners (function bench, `baseline_offset_mv`). By its time constant it comes within 5 mV of `baseline` about 0.2 ms after power-up (estimate). Wait 1 ms after power-up before you calibrate or take a pedestal.
+
+## Application notes
+
+### Calibrating with the test capacitor
+
+Drive `cal` from a low-impedance source (the benches use 50 ohm and 2 ns edges) that rests at a fixed level. A falling step of ΔV injects a charge of Ct·ΔV with the detector's sign, and the peak follows within 0.15 % of the gain for the same charge from the detector. Ct is a cap_cmim and carries the kit's ±10 % spread, so the test capacitor gives the gain relative to itself, not in absolute electrons. Calibrate as follows:
+
+1. After power-up and settling, take the pedestal: the mean of `out` less `baseline` with no signal.
+2. Apply steps of two amplitudes, for example 0.1 V and 1.0 V (2 fC and 20 fC nominal), and fit the gain and the offset of the peak against ΔV.
+3. Fix the absolute scale once with a known X-ray line, for example the 59.5 keV line of Am-241, which gives 16528 electron-hole pairs (2.648 fC) in silicon.
+4. Repeat steps 1 and 2 over temperature to track the gain, which moves by up to 13 % between the corners.
+
+Keep `cal` quiet while you measure: any step on it reaches `in` through Ct.
+
+### Choosing the detector
+
+- Capacitance: the ENC rises with the detector capacitance, about 45 e per pF above 5 pF at typ (model curve). The preamplifier is stable from 2 to 10 pF with at least 75 degrees of phase margin. Keep the connection from the diode to `in` short, because its capacitance counts as detector capacitance.
+- Leakage: the benches assume 1 nA. Its shot noise adds to the parallel noise, 18 fA/√Hz at 1 nA and rising with the square root of the leakage. Each nA also moves `pre` by 1 mV through Rf, which the servo cancels within its range. The servo output sits 0.59 V or more above ground under mismatch at every corner (baseline bench, `correction_v`), and each nA moves it down by 10 mV, which leaves room for about 40 nA more leakage in the worst sample at fast_hot. Keep the leakage under 5 nA at 85 C.
+- Polarity: the signal electrons must arrive at `in`. Connect the diode's cathode to `in` and bias its anode negative, returning the bias through the detector's ground to `vssq`.
+- Charge: the output stays linear to 0.5 % up to 40 fC, which is about 900 keV in silicon.
+
+### Layout of the surroundings
+
+Return the detector and its bias filter to `vssq`, which carries only the input device's emitter current, and keep `vss` currents out of it. Both converter inputs (`out` and `baseline`) are specified with 2 pF. The `baseline` port has 2k in series, so 2 pF settles within 30 ns to 0.1 % after a kick from the converter.
