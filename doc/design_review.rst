@@ -173,7 +173,7 @@ Figures are from ``signoff sim signoff/nagrin.toml BENCH --corner CORNER``, one 
      - The servo holds the mean of out on baseline, so at 200k pulses per second the quiet level sits 1.13 % of the line below baseline. A converter that takes its peaks against the port sees that shift, and it grows with the rate, over 0.2 % from about 35k pulses per second.
      - breaks the stretch row for a converter that uses the port
      - The stretch row is taken against a baseline averaged before each pulse, as the model bench and the datasheet state, and the shift against the port is printed beside it (``peak_shift_absolute_pct``). The datasheet asks for a baseline track-and-hold that the trigger freezes above about 30k pulses per second. A servo gated off during pulses would take the shift away, and is not built.
-     - ``model_rate`` (0.007 % and -1.13 % at 200k pulses per second)
+     - ``model_rate`` (0.009 % and -1.13 % at 200k pulses per second)
    * - D4
      - The model's played line was 4.93 keV wide against the 3.34 keV of its ENC, because the baseline was one sample 20 ns before the pulse, whose noise is nearly uncorrelated with the peak's.
      - costs margin
@@ -313,6 +313,8 @@ Crossings
      - 98.8
      - 56.3
      - 102.7
+
+With the baseline servo in place, ``make crossings`` was run again on all seven benches, ``baseline`` and ``servo_pm`` among them, with the circuit as it lands. Every row of the channel holds at every crossing but INL at ff_slowall_hot (0.95 %). INL is 0.11 to 0.43 % at the other crossings and the peaking time 41.98 to 54.69 ns. Over the crossings, out less baseline reads -3.76 to 1.47 mV in 10 mismatch samples each, the servo output stays at 0.57 V or more, and the servo's phase margin is at least 62.2 degrees (ss_fastrc_low). The table above is from the run before the servo.
 
 Every row holds at every crossing that the specification lists, so none is kept as a corner of ``signoff/nagrin.toml``. ff_slowall_hot misses INL (B1) and is on the pending list. Before the changes A5 to A9 the same run gave 36.7 and 37.7 ns of peaking time and 2.15 and 0.95 % of INL at ss_fastrc_high and ss_fastrc_low. The attempts are recorded in doc/attempts/crossings.md and doc/attempts/slow_npn_hot.md.
 

@@ -75,7 +75,7 @@ Each figure is from `signoff sim signoff/nagrin.toml BENCH --corner CORNER`, one
 | vref replica phase margin (deg) | at least 55 | 99.0 | 98.3 | 100.1 | replica_pm |
 | Test-capacitor gain error (%) | at most 2 | 0.05 | 0.05 | 0.15 | testcap |
 | Ct as drawn (fF) | none | 20.53 | 22.47 | 18.59 | testcap |
-| Power (mW) | at most 4.6 at typ | 4.38 | | | power |
+| Power (mW) | at most 4.6 at typ | 4.38 | 2.96 | 5.82 | power |
 | out less baseline, quiescent (mV) | within 5 | -0.02 | 0.03 | -0.08 | baseline |
 | out less baseline, 10 mismatch samples (mV) | within 5 | -3.60 to 1.39 | -3.41 to 1.38 | -3.75 to 1.38 | baseline |
 | Servo output, lowest of nominal and 10 samples (V) | at least 0.3 | 0.673 | 0.683 | 0.590 | baseline |
@@ -87,7 +87,7 @@ Each figure is from `signoff sim signoff/nagrin.toml BENCH --corner CORNER`, one
 | Peak shift at 200k pulses/s, against a baseline averaged before each pulse (%) | at most 0.2 (stretch, typ) | 0.009 | | | model_rate |
 | Peak shift at 200k pulses/s, against `baseline` (%) | none | -1.13 | | | model_rate |
 | Pulses lost to pile-up rejection at 200k pulses/s (%) | none | 7.7 | | | model_rate |
-| Largest move of out or vref over 0.9 us from the operating point (mV) | at most 1 | 0.0011 | 0.0046 | 0.0032 | every DC-start bench, enc the largest |
+| Largest move of out or vref over 0.9 us from the operating point (mV) | at most 1 | 0.0020 | 0.0007 | 0.0022 | every DC-start bench, enc the largest |
 
 Every figure is "extracted" in the sense of the specification: the preamplifier is its extraction, and the blocks after it are schematics. Each phase margin is the lowest over every 0 dB crossing of its loop, and each loop crosses once. The gain margin is printed beside it where the phase reaches -180 degrees inside the sweep (34.2 dB at typ with 2 pF for the preamplifier, 12.7 dB for the buffer). Every run reaches its DC operating point by Newton iteration or gmin stepping, at every corner and in every mismatch sample, and no run log holds ngspice's transient fallback. Because the extraction drops the input npn's `selft=0`, its self-heating is live, and both configurations pass ngspice's `noopiter` while the benches hold its thermal node at ambient with a `.nodeset` as the search starts. The function benches start from every node at 0 V (`uic`). The drift row of each DC-start bench reads a few uV over the first 0.9 us of a transient from its operating point.
 

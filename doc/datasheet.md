@@ -43,35 +43,36 @@ The channel is judged at three corners: typ (tt, 3.3 V, 27 C), slow_cold (ss tra
 | Parameter | Condition | Min | Typ | Max | Unit | Source | Bench |
 |---|---|---|---|---|---|---|---|
 | Charge gain | 10 fC | 21.9 | 25.2 | 28.4 | mV/fC | extracted | function |
-| Peaking time | 10 fC, charge to peak | 41.4 | 48.7 | 58.1 | ns | extracted | function |
-| Equivalent noise charge | 5 pF, 1 nA | 351 | 401 | 442 | e rms | extracted, estimate | enc |
-| Equivalent noise charge | 5 pF, 1 nA | 341 | 392 | 435 | e rms | model, estimate | model_enc |
+| Peaking time | 10 fC, charge to peak | 41.5 | 48.7 | 58.1 | ns | extracted | function |
+| Equivalent noise charge | 5 pF, 1 nA | 352 | 401 | 442 | e rms | extracted, estimate | enc |
+| Equivalent noise charge | 5 pF, 1 nA | 341 | 393 | 435 | e rms | model, estimate | model_enc |
 | Model against transistors | ENC | -3.0 | -2.2 | -1.6 | % | model | model_enc |
-| Integral nonlinearity | 0.5 to 40 fC, of full scale | 0.20 | 0.21 | 0.24 | % | extracted | inl |
+| Integral nonlinearity | 0.5 to 40 fC, of full scale | 0.20 | 0.23 | 0.24 | % | extracted | inl |
 | Highest output | 40 fC | 1.80 | 1.85 | 1.85 | V | extracted | inl |
-| Undershoot | 1 us after 40 fC, of the peak | 0.047 | 0.054 | 0.073 | % | extracted | undershoot |
-| Undershoot, 10 mismatch samples | worst sample | | | 0.078 | % | extracted | undershoot |
+| Undershoot | 1 us after 40 fC, of the peak | 0.076 | 0.084 | 0.141 | % | extracted | undershoot |
+| Undershoot, 10 mismatch samples | worst sample | | 0.088 | | % | extracted | undershoot |
 | Preamplifier phase margin | 2 to 10 pF detector | 75.3 | | | deg | extracted | preamp_pm |
 | Test capacitor Ct | as drawn | 18.6 | 20.5 | 22.5 | fF | extracted | testcap |
 | Test-capacitor gain against detector gain | | 0.05 | 0.05 | 0.15 | % | extracted | testcap |
-| Baseline level | | 0.728 | 0.853 | 0.939 | V | extracted | baseline |
-| out less baseline, quiescent | | -0.09 | -0.02 | 0.03 | mV | extracted | baseline |
-| out less baseline, 10 mismatch samples a corner | | -3.8 | | 1.4 | mV | extracted | baseline |
+| Baseline level | | 0.728 | 0.853 | 0.940 | V | extracted | baseline |
+| out less baseline, quiescent | | -0.08 | -0.02 | 0.03 | mV | extracted | baseline |
+| out less baseline, 10 mismatch samples | | -3.60 | | 1.39 | mV | extracted | baseline |
+| out less baseline, 30 us after power-up | | -42.6 | -35.0 | -10.4 | mV | extracted | function |
 | Power | typ only | | 4.38 | | mW | extracted | power |
 | Series white noise | referred to in | 1.60 | 1.81 | 1.98 | nV/√Hz | model, estimate | model_enc |
-| Series 1/f corner | | 70 | 194 | 404 | kHz | model, estimate | model_enc |
+| Series 1/f corner | | 68 | 199 | 428 | kHz | model, estimate | model_enc |
 | Parallel white noise | with 1 nA of leakage | 0.25 | 0.30 | 0.33 | pA/√Hz | model, estimate | model_enc |
 | Input capacitance | beside the detector | 0.21 | 0.24 | 0.28 | pF | model | model_enc |
 | Preamplifier decay | at pre | 103 | 183 | 300 | ns | model | model_enc |
-| Width of the 59.5 keV line | Fano and ENC | 2.91 | 3.34 | 3.70 | keV FWHM | model, estimate | model_enc |
+| Width of the 59.5 keV line | Fano and ENC | 2.91 | 3.35 | 3.70 | keV FWHM | model, estimate | model_enc |
 | Width of the 59.5 keV line | played, processing below | | 3.63 | | keV FWHM | model, estimate | model_rate |
-| Peak shift at 200k pulses/s | against the averaged baseline | | 0.007 | | % | model | model_rate |
+| Peak shift at 200k pulses/s | against the averaged baseline | | 0.009 | | % | model | model_rate |
 | Peak shift at 200k pulses/s | against `baseline` | | -1.13 | | % | model | model_rate |
 | Accepted pulses at 200k pulses/s | pile-up rejection below | | 92.3 | | % | model | model_rate |
 | npn13G2 VCE | from the supply ramp on | | | 1.23 | V | extracted | function |
-| sg13_lv device voltage | from the supply ramp on | | | 1.31 | V | extracted | function |
+| sg13_lv device voltage | from the supply ramp on | | | 1.29 | V | extracted | function |
 
-The gain, the peaking time and the ENC move together with the process and the temperature. The typical figures are the typ corner's, and the model's rate figures are at typ alone.
+The typical figures are the typ corner's. The sign-off run simulates mismatch and the model's rate study at typ alone. The same mismatch runs at slow_cold and fast_hot (`signoff sim signoff/nagrin.toml BENCH --corner CORNER`) read out less baseline from -3.75 to 1.38 mV and the undershoot at most 0.142 %.
 
 ## Curves
 
@@ -103,7 +104,7 @@ The drawn preamplifier with Cf, Rf and Ct, 119.45 by 53.50 um.
 
 ## Pulse processing and rate
 
-The model plays Poisson trains of the 59.5 keV line into the channel's pulse shape, its noise and its nonlinearity. It takes each peak as the largest sample within 100 ns of the photon's arrival, against a baseline averaged from 270 to 20 ns before the arrival, and it rejects every pulse with another arrival within 300 ns before or 100 ns after it. The arrival is known exactly (an ideal trigger). With this processing the line moves by 0.007 % at 200k pulses per second, and 7.7 % of the pulses are lost to pile-up (`throughput_loss_pct`).
+The model plays Poisson trains of the 59.5 keV line into the channel's pulse shape, its noise and its nonlinearity. It takes each peak as the largest sample within 100 ns of the photon's arrival, against a baseline averaged from 270 to 20 ns before the arrival, and it rejects every pulse with another arrival within 300 ns before or 100 ns after it. The arrival is known exactly (an ideal trigger). With this processing the line moves by 0.009 % at 200k pulses per second, and 7.7 % of the pulses are lost to pile-up (`throughput_loss_pct`).
 
 Note that the servo holds the mean of `out`, not its quiet level, on `baseline`. At a rate r the quiet level therefore sits below `baseline` by r times the mean pulse area, about 1.1 % of the line's height at 200k pulses per second. A converter that takes the peak against `baseline` sees that shift, and it moves with the rate. Take the baseline from a track-and-hold of `out` that the trigger freezes before the pulse when the rate is above about 30k pulses per second, where the shift against `baseline` passes 0.2 %.
 
