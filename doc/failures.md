@@ -86,7 +86,7 @@ The testcap bench took Ct from a schematic copy of the cap_cmim. The drawn pream
 
 ## Integrator return ratios under 1 at 1 kHz with the servo closed
 
-The first shaper_pm run with the servo in place stopped in its post-processing: the return ratio of each integrator and of the buffer read 0.94 at 1 kHz with +90 degrees, and, with the sweep started at 100 kHz instead, the unwrapped phase gave 483 degrees of margin. The servo holds int1, int2 and out at DC, so their local return ratios fall to zero at DC. The bench now closes the servo at DC only (1 MH to its tap and 1 F to ground), which leaves the integrators' loops as they were, and the servo's loop is measured on its own bench (`servo_pm`).
+The first shaper_pm run with the servo in place stopped in its post-processing: the return ratio of each integrator and of the buffer read 0.94 at 1 kHz with +90 degrees, and, with the sweep started at 100 kHz instead, the unwrapped phase gave 483 degrees of margin. The servo holds int1, int2 and out at DC, so their local return ratios fall to zero at DC. The bench now closes the servo at DC only (1 kH to its tap and 1 uF to ground, 5 Hz), which leaves the integrators' loops as they were, and the servo's loop is measured on its own bench (`servo_pm`). A first break of 1 MH and 1 F stopped the bench's drift transient at fast_hot with 'timestep too small' at 20 ps in the sign-off run.
 
 ## Baseline buffer phase margin of 54.9 degrees at fast_hot
 
