@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CONFIG := signoff/nagrin.toml
 CORNERS := typ slow_cold fast_hot
-BENCHES := function enc inl undershoot baseline preamp_pm shaper_pm servo_pm replica_pm testcap power
+BENCHES := function enc inl undershoot baseline preamp_pm shaper_pm holder_pm replica_pm testcap power
 PRINT_PENDING = echo "signoff/pending:"; cat signoff/pending
 
 .PHONY: typical test deps npn-table gds rules tests signoff pending corners lock other-order crossings layout-plot baseline-causes plots
@@ -67,7 +67,7 @@ baseline-causes: deps
 
 # each block's shortest bench at the crossings of the ranges and two slow-npn hot cases (outside CI); one job per bench
 CROSSINGS := slow_cold ff_hot_low ss_fastrc_low ss_fastrc_high ff_slowrc_low ff_slowrc_high tt_slowhbt_hot ff_slowall_hot
-CROSSING_BENCHES := function inl preamp_pm shaper_pm servo_pm replica_pm baseline
+CROSSING_BENCHES := function inl preamp_pm shaper_pm holder_pm replica_pm baseline
 crossings: deps gds
 	@mkdir -p build/crossings
 	@for bench in $(CROSSING_BENCHES); do ( for corner in $(CROSSINGS); do \

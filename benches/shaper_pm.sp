@@ -18,9 +18,9 @@ iiout 0 outfb dc 0 ac 0
 vibase basefb basebuf dc 0 ac 0
 iibase 0 basefb dc 0 ac 0
 
-* servo closed at DC only (5 Hz): it would hold int1, int2 and out at low frequency, and servo_pm measures it
-lcorr corrfb corr 1k
-ccorr corrfb 0 1u
+* holder closed at DC only (an RC of 1e9 s): it would hold int1, int2 and out at low frequency, and holder_pm measures it
+rcorr corrfb corr 1g
+ccorr corrfb 0 1
 
 .control
 set wr_singlescale

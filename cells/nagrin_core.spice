@@ -18,12 +18,12 @@ xint2 int1 int2 int2fb vref ib2 vdd vss nagrin_integrator2
 * output buffer
 xbuf int2 out outfb ib3 vdd vss nagrin_buffer
 
-* baseline port and its servo
+* baseline port and its holder
 xbase vref basebuf basefb ib4 vdd vss nagrin_buffer
 xrbase basebuf baseline vss rppd w=2u l=15.5u
 * 2k to the port: its zero with the converter's 2 pF lifts the 2.5 uA buffer's phase margin at fast_hot
 * from 55 degrees; the loop closes before it and no DC flows, so the level is the buffer's
-xservo out baseline corr corrfb sum1 ib5 vdd vss nagrin_servo
+xholder out baseline corr corrfb sum1 ib5 vdd vss nagrin_holder
 
 * estimated wire loads of the blocks not drawn yet; the preamplifier's come from its extraction
 cw_x x vss 20f

@@ -328,3 +328,34 @@ def mean_power_mw(t, currents, voltages, window):
     if mean_w < 0:
         raise ValueError(f"mean power {mean_w * 1e3:.4g} mW is negative (check the current sign)")
     return float(mean_w * 1e3)
+
+
+def train_peaks(t, v, reference, first_s, period_s, window_s):
+    """Peak of v above reference for each pulse of a periodic train starting at first_s.
+
+    Each pulse is sought from its charge to window_s after it. Only whole windows
+    inside the record count, and at least two pulses must be found.
+    """
+    if window_s <= 0 or window_s > period_s:
+        raise ValueError("the search window must be positive and no longer than the period")
+    peaks = []
+    start = first_s
+    while start + window_s <= t[-1]:
+        inside = (t >= start) & (t <= start + window_s)
+        if not np.any(inside):
+            raise ValueError(f"no sample between {start} and {start + window_s} s")
+        peaks.append(float(np.max(v[inside] - reference[inside])))
+        start += period_s
+    if len(peaks) < 2:
+        raise ValueError(f"{len(peaks)} pulse(s) in the record: a train needs at least two")
+    return np.array(peaks)
+
+
+def rate_shift(peaks, settled=10):
+    """Change of the settled peak from the first (isolated) one, and the spread of the settled peaks, in %."""
+    if len(peaks) < settled + 1:
+        raise ValueError(f"{len(peaks)} pulses: the first and {settled} settled ones are needed")
+    last = np.asarray(peaks[-settled:])
+    change = (np.mean(last) / peaks[0] - 1) * 100
+    spread = (np.max(last) - np.min(last)) / np.mean(last) * 100
+    return float(change), float(spread)

@@ -768,6 +768,120 @@ def isolated_line(rng, pulses, energy_ev, transfer, noise_psd, charge_gain, proc
                       np.arange(pulses), everyone)
 
 
+# Baseline holder
+
+@dataclass(frozen=True)
+class HolderResponse:
+    """Move of out against baseline after one pulse at t = 0, per charge: responses[i][k] at k * step.
+
+    Each row is what the holder makes of a pulse of charges[i] (C, ascending,
+    positive), as a block simulation gives it: rectified, so not in proportion
+    to the charge. Between simulated charges a row is interpolated linearly,
+    below the smallest and above the largest it is scaled with the charge.
+    Past the last sample the response is taken as zero.
+    """
+
+    step: float
+    charges: np.ndarray
+    responses: np.ndarray
+
+    def __post_init__(self):
+        charges = np.asarray(self.charges, dtype=float)
+        responses = np.atleast_2d(np.asarray(self.responses, dtype=float))
+        if not self.step > 0:
+            raise ValueError(f"step {self.step} must be positive")
+        if charges.ndim != 1 or charges.size < 1 or responses.shape[0] != charges.size or responses.shape[1] < 2:
+            raise ValueError("need one response of at least two samples for each charge")
+        if np.any(charges <= 0) or np.any(np.diff(charges) <= 0):
+            raise ValueError("charges must be positive and ascending")
+        if not np.all(np.isfinite(responses)):
+            raise ValueError("responses must be finite")
+        object.__setattr__(self, "charges", charges)
+        object.__setattr__(self, "responses", responses)
+
+    def weights(self, charges):
+        """Weights of the simulated responses for each charge: rows = weights @ responses."""
+        charges = np.asarray(charges, dtype=float).ravel()
+        weights = np.zeros((charges.size, self.charges.size))
+        every = np.arange(charges.size)
+        if self.charges.size == 1:
+            weights[:, 0] = charges / self.charges[0]
+            return weights
+        upper = np.clip(np.searchsorted(self.charges, charges), 1, self.charges.size - 1)
+        lower = upper - 1
+        fraction = (charges - self.charges[lower]) / (self.charges[upper] - self.charges[lower])
+        weights[every, lower] = 1 - fraction
+        weights[every, upper] += fraction
+
+        # scale outside the simulated span
+        low, high = charges < self.charges[0], charges > self.charges[-1]
+        weights[low | high] = 0
+        weights[low, 0] = charges[low] / self.charges[0]
+        weights[high, -1] = charges[high] / self.charges[-1]
+        return weights
+
+    def rows(self, charges):
+        """Responses for each charge, one row each."""
+        return self.weights(charges) @ self.responses
+
+
+def holder_offsets(holder, arrivals, charges, at_times):
+    """Sum of the holder's responses to every arrival up to each of at_times (s), in V."""
+    arrivals = np.asarray(arrivals, dtype=float)
+    at_times = np.asarray(at_times, dtype=float)
+    if arrivals.size and np.any(np.diff(arrivals) < 0):
+        raise ValueError("arrivals must be in time order")
+    offsets = np.zeros(at_times.size)
+    if arrivals.size == 0:
+        return offsets
+    length = holder.step * (holder.responses.shape[1] - 1)
+    window, j = _pairs(np.searchsorted(arrivals, at_times - length, side="left"),
+                       np.searchsorted(arrivals, at_times, side="right"))
+    delays = at_times[window] - arrivals[j]
+    weights = holder.weights(charges)
+    grid = np.arange(holder.responses.shape[1]) * holder.step
+    for m, response in enumerate(holder.responses):
+        np.add.at(offsets, window, weights[j, m] * np.interp(delays, grid, response))
+    return offsets
+
+
+def with_holder(train, holder, peak_delay):
+    """Heights of a played train with the holder's offsets added at each analysed pulse's peak.
+
+    Use with reference "absolute", where a height is the peak against the port.
+    """
+    at_times = train.times[train.analysed] + peak_delay
+    offsets = holder_offsets(holder, train.times, train.charges, at_times)
+    return train.heights + offsets[train.accepted_mask]
+
+
+def isolated_with_holder(train, holder, peak_delay):
+    """Heights of an isolated line with each pulse's own holder response at its peak added."""
+    grid = np.arange(holder.responses.shape[1]) * holder.step
+    own = np.array([np.interp(peak_delay, grid, row) for row in holder.rows(train.charges)])
+    return train.heights + own[train.accepted_mask]
+
+
+def periodic_peaks(template, holder, charge, period, pulses):
+    """Peaks against the port of a periodic train of one charge, the first one isolated (no noise)."""
+    if not period > 0 or pulses < 1:
+        raise ValueError(f"need period > 0 and pulses >= 1, got {period}, {pulses}")
+    arrivals = np.arange(pulses) * period
+    own = charge * template.h
+    top = int(np.argmax(own))
+    shifts = np.rint(arrivals / template.step).astype(np.int64)
+
+    # tails of the earlier pulses at each peak
+    pile = np.zeros(pulses)
+    for k in range(pulses):
+        delays = shifts[k] - shifts[:k] + top
+        inside = delays < own.size
+        pile[k] = np.sum(own[delays[inside]])
+    peaks = own[top] + pile
+    offsets = holder_offsets(holder, arrivals, np.full(pulses, charge), arrivals + top * template.step)
+    return peaks + offsets
+
+
 # Line centroid and width
 
 CUT_SIGMAS = 3.0

@@ -25,6 +25,14 @@ RATES = (10e3, 20e3, 50e3, 100e3, 200e3, 500e3)
 STUDY_RATE = 200e3
 ENC_CAPACITANCES_PF = (1, 2, 3, 5, 7, 10, 15, 20)
 
+# single pulses of the holder run, and the rate bench's train
+HOLDER_CHARGES_FC = (0.5, 2.64, 10, 40)
+HOLDER_TIMES_S = (1e-6, 26e-6, 51e-6, 76e-6)
+HOLDER_RECORD_S = 24e-6
+HOLDER_STEP_S = 10e-9
+LINE_CHARGE_FC = 2.64
+TRAIN_PERIOD_S = post.RATE_PERIOD_S
+
 # pulse-height processing: baseline averaged from 270 to 20 ns before the trigger, pile-up rejection
 PROCESSING = model.Processing(baseline_before=20e-9, baseline_average=250e-9, peak_window=100e-9,
                               reject_before=300e-9, reject_after=100e-9, reference="local")
@@ -202,13 +210,50 @@ def charge_gain(folder):
     return model.ChargeGain.fit(charges, amplitudes), charges
 
 
+def holder_response(folder):
+    """The holder's move of out after each single pulse, from its integrator's output and its gain into out."""
+    return read_holder(run_deck("benches/model_holder.sp", folder / "holder"))
+
+
+def read_holder(run):
+    """HolderResponse and its figures from the files of a model_holder run."""
+    gain = measure.read_wrdata(run / "model_holder_gain.txt")["beta"]
+    beta = float(np.mean(gain.real))
+    if not np.allclose(gain.real, beta, rtol=0.02) or beta == 0:
+        raise ValueError(f"holder gain into out is not flat below 10 kHz: {gain}")
+    data = measure.read_wrdata(run / "model_holder.txt")
+    grid = np.arange(0, HOLDER_RECORD_S + HOLDER_STEP_S / 2, HOLDER_STEP_S)
+    responses = []
+    for time in HOLDER_TIMES_S:
+        before = post._near(data, "corr", time - 0.5e-6, time - post.GUARD_S)
+        responses.append(beta * (np.interp(time + grid, data["time"], data["corr"]) - np.mean(before)))
+    responses = np.array(responses)
+    holder = model.HolderResponse(HOLDER_STEP_S, np.array(HOLDER_CHARGES_FC) * 1e-15, responses)
+    figures = {"holder_gain": beta,
+               "holder_area_line_vns": float(np.trapezoid(responses[1], grid)) * 1e9,
+               "holder_end_uv": float(np.max(np.abs(responses[:, -1]))) * 1e6}
+    return holder, figures
+
+
+def transistor_train(folder, charge_fc):
+    """The rate bench on transistors at this corner, for the comparison with the model."""
+    run = run_deck("benches/rate.sp", folder / f"rate_{charge_fc:g}fc", {"q=2.64f": f"q={charge_fc:g}f"})
+    return post.rate(run)["peak_change_pct"]
+
+
 def _shift_pct(train, isolated):
     return (model.centroid(train.heights) / model.centroid(isolated.heights) - 1) * 100
 
 
 def rate_bench(folder):
-    noise, input_capacitance, _, transfer = block_models(folder)
-    gain, charges = charge_gain(folder)
+    # block runs side by side: the slow transients first
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        trains = [pool.submit(transistor_train, folder, charge) for charge in (LINE_CHARGE_FC, 40.0)]
+        holder_run = pool.submit(holder_response, folder)
+        noise, input_capacitance, _, transfer = block_models(folder)
+        gain, charges = charge_gain(folder)
+        holder, holder_figures = holder_run.result()
+        transistors = {charge: job.result() for charge, job in zip((LINE_CHARGE_FC, 40.0), trains)}
 
     # positive pulses, the output noise at 5 pF and the pulse template
     _, peak = model.impulse_peak(transfer)
@@ -229,13 +274,26 @@ def rate_bench(folder):
     isolated = {name: play(0, processing) for name, processing in
                 (("local", PROCESSING), ("absolute", absolute), ("unrejected", unrejected))}
     kev_per_volt = LINE_EV * 1e-3 / model.centroid(isolated["local"].heights)
+    peak_delay = int(np.argmax(template.h)) * template.step
+    isolated_port = model.isolated_with_holder(isolated["absolute"], holder, peak_delay)
+
+    # the rate bench's periodic train, on the model and on transistors
+    train_pulses = post.RATE_PULSES
+    comparison = {}
+    for charge_fc, measured in transistors.items():
+        effective = float(gain.peak(charge_fc * 1e-15)) / gain.linear_gain
+        peaks = model.periodic_peaks(template, holder, effective, TRAIN_PERIOD_S, train_pulses)
+        change, _ = measure.rate_shift(peaks)
+        comparison[charge_fc] = change, measured
 
     rows, study = [], None
     for rate in RATES:
         trains = {"local": play(rate, PROCESSING), "absolute": play(rate, absolute),
                   "unrejected": play(rate, unrejected)}
+        port = model.with_holder(trains["absolute"], holder, peak_delay)
         row = {
             "rate_per_s": rate,
+            "shift_port_pct": (model.centroid(port) / model.centroid(isolated_port) - 1) * 100,
             "shift_local_pct": _shift_pct(trains["local"], isolated["local"]),
             "shift_absolute_pct": _shift_pct(trains["absolute"], isolated["absolute"]),
             "shift_unrejected_pct": _shift_pct(trains["unrejected"], isolated["unrejected"]),
@@ -243,7 +301,8 @@ def rate_bench(folder):
             "fwhm_kev": model.fwhm(trains["local"].heights) * kev_per_volt,
         }
         rows.append(row)
-        print(f"model bench: {rate:.0f} pulses/s, shift {row['shift_local_pct']:.4f} %", file=sys.stderr)
+        print(f"model bench: {rate:.0f} pulses/s, shift against the port {row['shift_port_pct']:.4f} %",
+              file=sys.stderr)
         if rate == STUDY_RATE:
             study = row, trains["local"]
     with open(folder / "rate.csv", "w", newline="") as handle:
@@ -262,10 +321,11 @@ def rate_bench(folder):
         for energy, first, second in zip(0.5 * (edges[1:] + edges[:-1]), counts_isolated, counts_rate):
             writer.writerow([f"{energy:.3f}", first, second])
 
+    (line_model, line_transistors), (full_model, full_transistors) = comparison[LINE_CHARGE_FC], comparison[40.0]
     return {
-        "peak_shift_pct": abs(row["shift_local_pct"]),
-        "peak_shift_signed_pct": row["shift_local_pct"],
-        "peak_shift_absolute_pct": row["shift_absolute_pct"],
+        "peak_shift_pct": row["shift_port_pct"],
+        "peak_shift_local_pct": row["shift_local_pct"],
+        "peak_shift_open_pct": row["shift_absolute_pct"],
         "peak_shift_unrejected_pct": row["shift_unrejected_pct"],
         "throughput_pct": row["throughput_pct"],
         "throughput_loss_pct": 100 - row["throughput_pct"],
@@ -274,6 +334,12 @@ def rate_bench(folder):
         "line_fwhm_expected_kev": model.line_fwhm_ev(LINE_EV, enc_e) * 1e-3,
         "enc_e": enc_e,
         "inl_pct": measure.inl_percent(post.INL_CHARGES_FC, gain.peak(charges)),
+        "train_line_model_pct": line_model,
+        "train_line_transistor_pct": line_transistors,
+        "train_line_error_pct": abs(line_model - line_transistors),
+        "train_full_model_pct": full_model,
+        "train_full_transistor_pct": full_transistors,
+        **holder_figures,
     }
 
 

@@ -135,6 +135,34 @@ def baseline(folder):
     }
 
 
+RATE_FIRST_S = 1e-6
+RATE_PERIOD_S = 5e-6
+RATE_PULSES = 16
+
+
+def rate(folder):
+    data = measure.read_wrdata(folder / "rate.txt")
+    peaks = measure.train_peaks(data["time"], data["v(out)"], data["v(baseline)"], RATE_FIRST_S, RATE_PERIOD_S,
+                                PEAK_SEARCH_S)
+    if len(peaks) != RATE_PULSES:
+        raise ValueError(f"{len(peaks)} pulses in the rate record, {RATE_PULSES} expected")
+    change, spread = measure.rate_shift(peaks)
+
+    # quiet level against the port just before the first and the last pulse
+    quiet = data["v(out)"] - data["v(baseline)"]
+    first = _near({"time": data["time"], "quiet": quiet}, "quiet", RATE_FIRST_S - 0.1e-6, RATE_FIRST_S - GUARD_S)
+    last_charge = RATE_FIRST_S + (len(peaks) - 1) * RATE_PERIOD_S
+    last = _near({"time": data["time"], "quiet": quiet}, "quiet", last_charge - 0.1e-6, last_charge - GUARD_S)
+    return {
+        "peak_change_pct": change,
+        "settled_spread_pct": spread,
+        "isolated_peak_mv": peaks[0] * 1e3,
+        "pulses": float(len(peaks)),
+        "quiet_shift_mv": float((np.mean(last) - np.mean(first)) * 1e3),
+        "op_drift_mv": _op_drift(data, ("v(out)", "v(baseline)", "vref")),
+    }
+
+
 def _phase_margin(folder, loop):
     voltage = measure.read_wrdata(folder / f"{loop}_v.txt")
     current = measure.read_wrdata(folder / f"{loop}_i.txt")
@@ -172,8 +200,8 @@ def shaper_pm(folder):
     return {**figures, **_loop_drift(folder, "shaper_pm")}
 
 
-def servo_pm(folder):
-    return {**_margin_figures(_phase_margin(folder, "servo_pm")), **_loop_drift(folder, "servo_pm")}
+def holder_pm(folder):
+    return {**_margin_figures(_phase_margin(folder, "holder_pm")), **_loop_drift(folder, "holder_pm")}
 
 
 def replica_pm(folder):
@@ -212,7 +240,7 @@ def preamp(folder):
 
 
 BENCHES = {bench.__name__: bench for bench in
-           (function, enc, inl, undershoot, testcap, power, baseline, preamp_pm, shaper_pm, servo_pm, replica_pm, preamp)}
+           (function, enc, inl, undershoot, testcap, power, baseline, rate, preamp_pm, shaper_pm, holder_pm, replica_pm, preamp)}
 
 
 def print_figures(figures):

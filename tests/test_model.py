@@ -662,3 +662,82 @@ def test_twenty_thousand_pulses_play_in_seconds():
     print(f"template of {template.h.size} samples in {built:.2f} s, 20000 pulses in {played:.2f} s")
     assert train.arrivals == 20000
     assert played < 10.0
+
+
+# Baseline holder
+
+def linear_holder(area_v_s, tau=2e-6, charge=PAIRS * ELECTRON, step=10e-9):
+    """A linear holder: after each pulse out moves by -area/tau exp(-t/tau), so a pulse's whole area is taken back."""
+    grid = np.arange(int(round(12 * tau / step)) + 1) * step
+    return model.HolderResponse(step, [charge], [-area_v_s / tau * np.exp(-grid / tau)])
+
+
+def test_linear_holder_takes_back_the_mean_area(shaper_template):
+    # a linear holder moves the peak by minus rate times the pulse's area over its peak
+    rate = 200e3
+    charge = PAIRS * ELECTRON
+    peak = charge * shaper_template.peak
+    area = charge * np.sum(shaper_template.h) * shaper_template.step
+    holder = linear_holder(area, tau=5e-6)
+    arrivals = np.cumsum(np.random.default_rng(12).exponential(1 / rate, 20000))
+    delay = int(np.argmax(shaper_template.h)) * shaper_template.step
+    settled = arrivals[arrivals > 100e-6]
+    offsets = model.holder_offsets(holder, arrivals, np.full(arrivals.size, charge), settled + delay)
+    own = model.holder_offsets(holder, [0.0], [charge], [delay])[0]
+    shift = (np.mean(offsets) - own) / peak
+    expected = -rate * area / peak
+    print(f"linear holder: shift {shift * 100:.3f} %, rate times area over peak {expected * 100:.3f} %")
+    assert expected < -0.01
+    assert shift == pytest.approx(expected, rel=0.05)
+
+
+def test_holder_moves_the_played_line(shaper_template):
+    # the same train with a holder is lower by its mean offset, and no holder response leaves it alone
+    processing = model.Processing(reference="absolute")
+    train = model.play_pulse_train(np.random.default_rng(13), 50e3, 5000, AM241_EV, shaper_template, None, None,
+                                   processing)
+    delay = int(np.argmax(shaper_template.h)) * shaper_template.step
+    still = model.HolderResponse(10e-9, [PAIRS * ELECTRON], [np.zeros(100)])
+    assert np.array_equal(model.with_holder(train, still, delay), train.heights)
+    step = model.HolderResponse(10e-9, [PAIRS * ELECTRON], [np.full(100, -1e-3)])
+    at_times = train.times[train.analysed] + delay
+    weights = train.charges / (PAIRS * ELECTRON)
+    counts = np.array([np.sum(weights[(train.times >= t - 0.99e-6) & (train.times <= t)]) for t in at_times])
+    assert model.with_holder(train, step, delay) == pytest.approx(
+        train.heights - 1e-3 * counts[train.accepted_mask], abs=1e-9)
+
+
+def test_holder_with_no_pulses_gives_no_offset():
+    holder = linear_holder(1e-9)
+    assert np.all(model.holder_offsets(holder, [], [], [0.0, 1e-6, 5e-6]) == 0)
+
+
+def test_holder_offsets_add_earlier_pulses_only():
+    holder = model.HolderResponse(1e-6, [1e-15], [[-1.0, -0.5, 0.0]])
+    offsets = model.holder_offsets(holder, [0.0, 1e-6], [1e-15, 2e-15], [0.5e-6, 1.5e-6, 3e-6])
+    assert offsets == pytest.approx([-0.75, -0.25 - 1.5, 0.0])
+
+
+def test_holder_rows_interpolate_between_charges_and_scale_outside():
+    holder = model.HolderResponse(1e-9, [1e-15, 3e-15], [[1.0, 2.0], [3.0, 10.0]])
+    rows = holder.rows([0.5e-15, 2e-15, 6e-15])
+    assert rows == pytest.approx(np.array([[0.5, 1.0], [2.0, 6.0], [6.0, 20.0]]))
+
+
+def test_periodic_peaks_carry_the_holder():
+    template = model.PulseTemplate(1e-9, np.array([0.0, 1.0, 0.5, 0.0]))
+    holder = model.HolderResponse(1e-9, [1.0], [[-0.1, -0.2, -0.3, -0.4, -0.5]])
+    peaks = model.periodic_peaks(template, holder, 1.0, 2e-9, 3)
+    # own response at the peak (1 ns), then the earlier pulses' tails and responses
+    assert peaks == pytest.approx([1.0 - 0.2, 1.0 - 0.2 - 0.4, 1.0 - 0.2 - 0.4])
+
+
+@pytest.mark.parametrize("step, charges, responses, message", [
+    (0.0, [1e-15], [[0.0, 1.0]], "step"),
+    (1e-9, [2e-15, 1e-15], [[0.0, 1.0], [0.0, 1.0]], "ascending"),
+    (1e-9, [1e-15], [[0.0, np.nan]], "finite"),
+    (1e-9, [1e-15, 2e-15], [[0.0, 1.0]], "one response"),
+])
+def test_holder_response_validates(step, charges, responses, message):
+    with pytest.raises(ValueError, match=message):
+        model.HolderResponse(step, charges, responses)

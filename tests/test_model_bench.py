@@ -67,7 +67,7 @@ def test_deck_inlines_the_bench_behind_the_header(signoff_env):
     assert "cdet=2p" in text and "cdet=5p" not in text
 
     # the channel's levels above the leaf cells come in, the leaf cells do not
-    assert ".subckt nagrin_channel" in text and ".subckt nagrin_servo" in text
+    assert ".subckt nagrin_channel" in text and ".subckt nagrin_holder" in text
     assert ".subckt nagrin_preamp" not in text
 
 
@@ -157,3 +157,48 @@ def test_main_needs_the_signoff_environment(monkeypatch, capsys):
 def test_plots_fail_without_runs(tmp_path, capsys):
     assert plots.main(["--runs", str(tmp_path / "none"), "--npn", str(tmp_path), "--out", str(tmp_path)]) == 1
     assert "no such file" in capsys.readouterr().err
+
+
+# Holder block run
+
+def write_holder_run(folder, beta=(0.15, 0.15, 0.15), kick=-1e-3):
+    folder.mkdir(parents=True, exist_ok=True)
+    rows = ["frequency beta beta"] + [f"{f:g} {b:g} 0" for f, b in zip((1e3, 5.5e3, 1e4), beta)]
+    (folder / "model_holder_gain.txt").write_text("\n".join(rows) + "\n")
+    times = np.arange(0, 100e-6, 20e-9)
+    corr = np.full(times.size, 0.8)
+    for start in model_bench.HOLDER_TIMES_S:
+        after = times > start
+        corr[after] += kick * np.exp(-(times[after] - start) / 2e-6)
+    lines = ["time v(out) v(baseline) corr vref"] + [f"{t:.9e} 0.8 0.8 {c:.9e} 0.8" for t, c in zip(times, corr)]
+    (folder / "model_holder.txt").write_text("\n".join(lines) + "\n")
+
+
+def test_holder_run_gives_the_moves_of_out(tmp_path):
+    write_holder_run(tmp_path)
+    holder, figures = model_bench.read_holder(tmp_path)
+    print(figures)
+    assert holder.charges[0] == pytest.approx(0.5e-15)
+    assert holder.responses[1][100] == pytest.approx(0.15 * -1e-3 * np.exp(-0.5), rel=0.02)
+    assert figures["holder_gain"] == pytest.approx(0.15)
+    assert figures["holder_area_line_vns"] == pytest.approx(0.15 * -1e-3 * 2e-6 * 1e9, rel=0.02)
+
+
+def test_holder_run_with_an_uneven_gain_fails(tmp_path):
+    write_holder_run(tmp_path, beta=(0.15, 0.1, 0.15))
+    with pytest.raises(ValueError, match="not flat"):
+        model_bench.read_holder(tmp_path)
+
+
+def test_garbled_holder_run_fails(tmp_path):
+    write_holder_run(tmp_path)
+    text = (tmp_path / "model_holder.txt").read_text().splitlines()
+    text[40] = text[40].replace("0.8", "zero", 1)
+    (tmp_path / "model_holder.txt").write_text("\n".join(text) + "\n")
+    with pytest.raises(ValueError, match="non-numeric"):
+        model_bench.read_holder(tmp_path)
+
+
+def test_missing_holder_run_fails(tmp_path):
+    with pytest.raises(ValueError, match="no such file"):
+        model_bench.read_holder(tmp_path)

@@ -381,6 +381,49 @@ def test_baseline_figures(tmp_path):
     assert figures["op_drift_mv"] == pytest.approx(BASELINE_BUMP_V * 1e3, rel=1e-9)
 
 
+# rate bench
+
+RATE_FIRST_PEAK_V = 0.066
+RATE_SETTLED_PEAK_V = 0.06597
+RATE_QUIET_SHIFT_V = -0.03e-3
+
+
+def write_rate(folder, first=RATE_FIRST_PEAK_V, settled=RATE_SETTLED_PEAK_V, pulses=16):
+    """A train whose quiet level steps by RATE_QUIET_SHIFT_V after the first pulse."""
+    t = time_grid((0, 1e-6, 20e-9), (1e-6, 1e-6 + pulses * 5e-6, 1e-9))
+    baseline = np.full(t.size, 0.8)
+    out = baseline + RATE_QUIET_SHIFT_V * (t > 3e-6)
+    for k in range(pulses):
+        out = out + cr_rc2(t, 1e-6 + k * 5e-6, first if k == 0 else settled)
+    _, vref = quiet_start(t)
+    write_wrdata(folder / "rate.txt", "time", t, {"v(out)": out, "v(baseline)": baseline, "vref": vref})
+
+
+def test_rate_figures(tmp_path):
+    write_rate(tmp_path)
+    figures = post.rate(tmp_path)
+    print("rate", figures)
+    assert figures["peak_change_pct"] < 0
+    assert figures["isolated_peak_mv"] == pytest.approx(RATE_FIRST_PEAK_V * 1e3, rel=1e-4)
+    assert figures["pulses"] == 16
+
+
+@pytest.mark.parametrize("settled", [0.0666, 0.0654])
+def test_rate_change_sign_and_size(tmp_path, settled):
+    write_rate(tmp_path, settled=settled)
+    figures = post.rate(tmp_path)
+    expected = ((settled + RATE_QUIET_SHIFT_V) / RATE_FIRST_PEAK_V - 1) * 100
+    assert figures["peak_change_pct"] == pytest.approx(expected, abs=0.005)
+    assert figures["settled_spread_pct"] < 0.005
+    assert figures["quiet_shift_mv"] == pytest.approx(RATE_QUIET_SHIFT_V * 1e3, rel=1e-6)
+
+
+def test_rate_with_too_few_pulses_fails(tmp_path):
+    write_rate(tmp_path, pulses=12)
+    with pytest.raises(ValueError, match="16 expected"):
+        post.rate(tmp_path)
+
+
 # power bench
 
 POWER_VOLTAGE_V = 3.3
@@ -420,11 +463,11 @@ LOOPS = {
     "buffer_pm": ("v(outfb)", "i(viout)", 1e3, 1500, 50e3, 150e6),
     "replica_pm": ("v(repfb)", "i(virep)", 10, 300, 1e3, 500e6),
     "baseline_buffer_pm": ("v(basefb)", "i(vibase)", 1e3, 2000, 10e3, 40e6),
-    "servo_pm": ("v(corrfb)", "i(vicorr)", 1, 400, 2e3, 30e6),
+    "holder_pm": ("v(corrfb)", "i(vicorr)", 1, 400, 2e3, 30e6),
 }
 BENCH_LOOPS = {"preamp_pm": ["preamp_pm"],
                "shaper_pm": ["integrator1_pm", "integrator2_pm", "buffer_pm", "baseline_buffer_pm"],
-               "servo_pm": ["servo_pm"], "replica_pm": ["replica_pm"]}
+               "holder_pm": ["holder_pm"], "replica_pm": ["replica_pm"]}
 
 
 def tian_runs(loop_gain, load_x=1e-4, load_y=2.5e-4):
@@ -478,7 +521,7 @@ def test_tian_runs_recover_loop_gain():
     np.testing.assert_allclose(recovered, loop_gain, rtol=1e-9)
 
 
-@pytest.mark.parametrize("bench", ["preamp_pm", "servo_pm", "replica_pm"])
+@pytest.mark.parametrize("bench", ["preamp_pm", "holder_pm", "replica_pm"])
 def test_single_loop_margin(tmp_path, bench):
     write_loops(tmp_path, bench)
     figures = getattr(post, bench)(tmp_path)
@@ -562,6 +605,7 @@ WRITERS = {
     "testcap": (write_testcap, ["testcap.txt", "testcap_ct.txt"]),
     "power": (write_power, ["power.txt"]),
     "baseline": (write_baseline, ["baseline.txt"]),
+    "rate": (write_rate, ["rate.txt"]),
     **{bench: (lambda folder, bench=bench: write_loops(folder, bench),
                [f"{loop}_{run}.txt" for loop in loops for run in "vi"] + [f"{bench}_drift.txt"])
        for bench, loops in BENCH_LOOPS.items()},
