@@ -212,6 +212,31 @@ def undershoot_percent(t, v, t_charge, baseline, amplitude, delay=1e-6):
     return float(abs(np.interp(time, t, v) - baseline) / amplitude * 100)
 
 
+def tail_percent(t, v, window, baseline, amplitude):
+    """Deepest excursion below the baseline inside window, in percent of the amplitude, or 0 where there is none.
+
+    The window's ends are interpolated, so the figure does not hang on where the
+    time steps fall. At least one sample must lie inside the window.
+    """
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.shape != v.shape or t.ndim != 1:
+        raise ValueError("signal and time differ in length")
+    start, stop = window
+    if not t[0] <= start < stop <= t[-1]:
+        raise ValueError(f"window {window} is not inside the data ({t[0]} s to {t[-1]} s)")
+    if not amplitude > 0:
+        raise ValueError(f"amplitude {amplitude} V is not positive")
+    inside = (t >= start) & (t <= stop)
+    if not np.any(inside):
+        raise ValueError(f"no sample in window {window}")
+
+    # take the lowest point, edges included
+    values = np.concatenate((np.interp([start, stop], t, v), v[inside]))
+    depth = baseline - np.min(values)
+    return float(max(depth, 0.0) / amplitude * 100)
+
+
 def tian_loop_gain(vx_1, ivi_1, vx_2, ivi_2):
     """Loop gain at a broken wire by the method of M. Tian et al., "Striving for
     small-signal stability", IEEE Circuits and Devices Magazine, 2001.

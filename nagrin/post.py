@@ -16,6 +16,8 @@ INL_CHARGES_FC = (0.5, 1, 2, 5, 10, 20, 30, 40)
 INL_TIMES_S = (1e-6, 4e-6, 7e-6, 10e-6, 13e-6, 16e-6, 19e-6, 22e-6)
 REPLICA_FILTER_WINDOW_S = 1e-6
 PEAK_SEARCH_S = 1e-6
+UNDERSHOOT_DELAY_S = 1e-6
+TAIL_AFTER_PEAK_S = 100e-9
 DRIFT_WINDOW_S = (0.0, 0.9e-6)
 
 
@@ -91,10 +93,16 @@ def inl(folder):
 def undershoot(folder):
     data = measure.read_wrdata(folder / "undershoot.txt")
     charge_time = 1e-6
+    t_charge = charge_time + CHARGE_CENTROID_S
     shot = pulse_at(data, charge_time)
-    value = measure.undershoot_percent(data["time"], data["v(out)"], charge_time + CHARGE_CENTROID_S,
-                                       shot.baseline, shot.amplitude)
-    return {"undershoot_pct": value, "op_drift_mv": _op_drift(data)}
+    value = measure.undershoot_percent(data["time"], data["v(out)"], t_charge, shot.baseline, shot.amplitude,
+                                       delay=UNDERSHOOT_DELAY_S)
+
+    # deepest lobe below the baseline, past the pulse's own fall
+    tail = measure.tail_percent(data["time"], data["v(out)"],
+                                (shot.t_peak + TAIL_AFTER_PEAK_S, t_charge + UNDERSHOOT_DELAY_S),
+                                shot.baseline, shot.amplitude)
+    return {"undershoot_pct": value, "tail_pct": tail, "op_drift_mv": _op_drift(data)}
 
 
 def testcap(folder):

@@ -23,6 +23,7 @@ from nagrin.measure import (  # noqa: E402
     loop_margins,
     pulse,
     read_wrdata,
+    tail_percent,
     tian_loop_gain,
     undershoot_percent,
 )
@@ -239,6 +240,69 @@ def test_undershoot_rejects():
     print("reject a time past the data")
     with pytest.raises(ValueError):
         undershoot_percent(t, np.zeros_like(t), 0.2e-6, 0.0, 0.1)
+
+
+# tail_percent
+
+TAIL_CHARGE_S = 0.3e-6
+TAIL_SCALE_V = 0.1
+
+
+def tail_pulse(t):
+    """CR-RC^2 pulse with its lobe at 400 ns, a deeper dip at 110 ns and a higher bump at 700 ns."""
+    amplitude = TAIL_SCALE_V * 2 * math.exp(-2)
+    v = 0.25 + cr_rc2(t, TAIL_CHARGE_S, TAIL_SCALE_V)
+    lobe = -0.015 * amplitude * np.exp(-0.5 * ((t - TAIL_CHARGE_S - 400e-9) / 30e-9) ** 2)
+    early = -0.2 * amplitude * np.exp(-0.5 * ((t - TAIL_CHARGE_S - 110e-9) / 5e-9) ** 2)
+    bump = 0.03 * amplitude * np.exp(-0.5 * ((t - TAIL_CHARGE_S - 700e-9) / 30e-9) ** 2)
+    return v, lobe, early, bump, amplitude
+
+
+def tail_grid():
+    steps = np.random.default_rng(11).uniform(0.5e-9, 1.5e-9, 2000)
+    return np.cumsum(steps)
+
+
+def test_tail_known_lobe():
+    t = tail_grid()
+    v, lobe, early, bump, amplitude = tail_pulse(t)
+    window = (TAIL_CHARGE_S + 2 * TAU + 100e-9, TAIL_CHARGE_S + 1e-6)
+    result = tail_percent(t, v + lobe + early + bump, window, 0.25, amplitude)
+    print(f"lobe of 1.5 % at 400 ns, dip before the window, bump inside it: {result:.5f} %")
+    assert result == pytest.approx(1.5, rel=2e-3)
+
+
+def test_tail_no_lobe():
+    t = tail_grid()
+    v, _, early, bump, amplitude = tail_pulse(t)
+    window = (TAIL_CHARGE_S + 2 * TAU + 100e-9, TAIL_CHARGE_S + 1e-6)
+    result = tail_percent(t, v + early + bump, window, 0.25, amplitude)
+    print(f"no lobe inside the window: {result} %")
+    assert result == 0.0
+
+
+def test_tail_interpolates_edges():
+    t = np.arange(0, 1.01e-6, 10e-9)
+    v = -0.02 * t / 1e-6
+    result = tail_percent(t, v, (0.2e-6, 0.555e-6), 0.0, 1.0)
+    print(f"falling ramp, window ending between samples: {result:.6f} % (expected 1.11 %)")
+    assert result == pytest.approx(1.11, rel=1e-9)
+
+
+def test_tail_rejects():
+    t = np.arange(0, 1.01e-6, 10e-9)
+    v = np.zeros_like(t)
+    print("reject a window with no sample, outside the data or reversed, a bad amplitude, unequal lengths")
+    with pytest.raises(ValueError):
+        tail_percent(t, v, (101e-9, 105e-9), 0.0, 1.0)
+    with pytest.raises(ValueError):
+        tail_percent(t, v, (0.5e-6, 1.5e-6), 0.0, 1.0)
+    with pytest.raises(ValueError):
+        tail_percent(t, v, (0.5e-6, 0.4e-6), 0.0, 1.0)
+    with pytest.raises(ValueError):
+        tail_percent(t, v, (0.2e-6, 0.4e-6), 0.0, 0.0)
+    with pytest.raises(ValueError):
+        tail_percent(t, v[:-1], (0.2e-6, 0.4e-6), 0.0, 1.0)
 
 
 # tian_loop_gain

@@ -303,6 +303,19 @@ def test_undershoot_tail(tmp_path, sign):
     print(f"tail sign {sign}: undershoot_pct = {result:.6f} (expected {expected:.6f})")
     assert result == pytest.approx(expected, rel=1e-3)
 
+    # The lobe is the waveform's lowest point from 100 ns after its peak to 1 us after the charge.
+    t_peak = dense[np.argmax(undershoot_waveform(dense, sign))]
+    window = np.linspace(t_peak + 100e-9, 1e-6 + CENTROID_S + 1e-6, 200001)
+    depth = max(0.62 - np.min(undershoot_waveform(window, sign)), 0)
+    expected_tail = depth / amplitude * 100
+    print(f"tail sign {sign}: tail_pct = {figures['tail_pct']:.6f} (expected {expected_tail:.6f})")
+    assert list(figures) == ["undershoot_pct", "tail_pct", "op_drift_mv"]
+    if sign < 0:
+        assert expected_tail > 1.0
+        assert figures["tail_pct"] == pytest.approx(expected_tail, rel=1e-3)
+    else:
+        assert figures["tail_pct"] == 0.0
+
 
 # testcap bench
 
