@@ -103,3 +103,9 @@ With the servo in place, the baseline bench at fast_hot found no DC operating po
 ## Model ENC 4 to 6 % high
 
 The first model fit took the input-referred densities from 10 kHz to 20 MHz with equal weights per point, and read 4.4, 6.4 and 4.1 % over the transistors at typ, slow_cold and fast_hot, with the input capacitance at -0.16 pF at slow_cold. Below 100 kHz the input-referred noise rises with the noise of the stages past the servo's high-pass, which the shaper does not pass. The fit now weights each point by its share of ENC squared, and the model reads 2.2, 3.0 and 1.6 % under the transistors (model_enc).
+
+## Lobe below the baseline 100 to 300 ns after a pulse
+
+After 40 fC, `out` fell below its baseline by 0.99 % of the peak at fast_hot, 0.51 % at typ and 0.32 % at slow_cold, 130 to 300 ns after the charge (tail_pct of the undershoot bench). The undershoot row, read 1 us after the charge, missed it. Rpz was two units of Rf in parallel, so Rpz Cd equalled Rf Cf (118.4, 200.3 and 319.9 ns at fast_hot, typ and slow_cold, from the kit's unit resistor and capacitor at each corner). The preamplifier's rise pole shortens its decay below Rf Cf, to 111.2, 192.7 and 311.5 ns (preamp bench), so the zero sat above the pole and left a negative tail with the preamplifier's decay. The shaper does not make the lobe by itself. With the preamplifier replaced in a scratch copy of the fast_hot deck by an ideal source that decays with exactly Rpz Cd, `out` approached the servo's own undershoot (-0.136 %) from above, with no lobe. With a 111.2 ns decay the lobe came back at -0.81 %.
+
+Rpz is now four series pairs of the unit in parallel (50k) with a string of eight units across them, 47.06k, which puts Rpz Cd 5.9 % under Rf Cf, on the decay at fast_hot. Eight units in the pairs rather than two halve Rpz's share of the spread under mismatch, because rhigh's mismatch is drawn per device. Gain and noise do not move, because Cd is unchanged. The lobe now reads at most 0.18 % (0.27 % over 10 mismatch samples) at fast_hot, where the servo's undershoot is most of it (`signoff sim signoff/nagrin.toml undershoot --corner C`). typ and slow_cold are slightly over-corrected and have no lobe, but `out` sits above the baseline 300 ns after the charge by 0.12 % at typ and 0.38 % at slow_cold (0.49 % in the worst mismatch sample), which no row judges.
