@@ -57,7 +57,7 @@ xrf10 rf9 in vss rhigh w=0.5u l=30.8u
 * Rf 10 units of 100k: the same unit as Rpz
 
 * test capacitor
-xct in cal cap_cmim w=3.6u l=3.6u
-* Ct 20 fF
+xct in cal cap_cmim w=3.55u l=3.55u
+* 19.47 fF, so that with the 0.51 fF of drawn wiring from cal to in the coupling is 20 fF
 
 .ends nagrin_preamp

@@ -20,7 +20,7 @@ DEVICES = {
     "xrf": ("rhigh", {"w": "0.5u", "l": "30.8u"}),
     "xcc": ("cmim", {"w": "23u", "l": "23u"}),
     "xcf": ("cmim", {"w": "11.5u", "l": "11.5u"}),
-    "xct": ("cmim", {"w": "3.6u", "l": "3.6u"}),
+    "xct": ("cmim", {"w": "3.55u", "l": "3.55u"}),
 }
 RF_UNITS = 10
 RF_PITCH = 1.6

@@ -17,6 +17,7 @@ INL_TIMES_S = (1e-6, 4e-6, 7e-6, 10e-6, 13e-6, 16e-6, 19e-6, 22e-6)
 REPLICA_FILTER_WINDOW_S = 1e-6
 PEAK_SEARCH_S = 1e-6
 DRIFT_WINDOW_S = (0.0, 0.9e-6)
+CT_NOMINAL_F = 20e-15
 
 
 def pulse_at(data, charge_time, baseline=BASELINE_S, signal="v(out)"):
@@ -109,8 +110,12 @@ def testcap(folder):
     step_v = np.mean(_near(data, "v(cal)", step_time - BASELINE_S, step_time - GUARD_S)) - cal[-1]
     detector_gain = detector.amplitude / 20e-15
     calibration_gain = calibration.amplitude / (float(capacitance[0]) * step_v)
+
+    # the same with Ct at its nominal value, as a user calibrates
+    nominal_gain = calibration.amplitude / (CT_NOMINAL_F * step_v)
     return {
         "gain_error_pct": abs(calibration_gain / detector_gain - 1) * 100,
+        "gain_error_nominal_pct": (nominal_gain / detector_gain - 1) * 100,
         "ct_ff": float(capacitance[0]) * 1e15,
         "op_drift_mv": _op_drift(data),
     }

@@ -335,10 +335,25 @@ def test_testcap_gain_error(tmp_path, ct_f, error, levels):
     write_testcap(tmp_path, ct_f, error, levels)
     figures = post.testcap(tmp_path)
     print(f"Ct {ct_f * 1e15:.3f} fF, error {error}, cal {levels}: {figures}")
-    assert list(figures) == ["gain_error_pct", "ct_ff", "op_drift_mv"]
+    assert list(figures) == ["gain_error_pct", "gain_error_nominal_pct", "ct_ff", "op_drift_mv"]
     assert figures["op_drift_mv"] == pytest.approx(expected_drift_mv(), abs=1e-9)
     assert figures["ct_ff"] == pytest.approx(ct_f * 1e15, rel=1e-7)
     assert figures["gain_error_pct"] == pytest.approx(abs(error) * 100, abs=2e-3)
+
+
+@pytest.mark.parametrize("ct_f, error, expected_pct", [
+    (22e-15, 0.0, 10.0),
+    (18e-15, 0.0, -10.0),
+    (20e-15, 0.015, 1.5),
+    (20e-15, -0.015, -1.5),
+    (18.5e-15, 0.015, -6.1125),
+])
+def test_testcap_gain_error_nominal(tmp_path, ct_f, error, expected_pct):
+    # The cal pulse carries Ct's own charge, so against 20 fF it reads Ct / 20 fF of the detector's gain.
+    write_testcap(tmp_path, ct_f, error)
+    figures = post.testcap(tmp_path)
+    print(f"Ct {ct_f * 1e15:.3f} fF, error {error}: gain error against 20 fF {figures['gain_error_nominal_pct']:.4f} %")
+    assert figures["gain_error_nominal_pct"] == pytest.approx(expected_pct, abs=2e-3)
 
 
 def test_testcap_non_finite(tmp_path, monkeypatch):

@@ -103,3 +103,7 @@ With the servo in place, the baseline bench at fast_hot found no DC operating po
 ## Model ENC 4 to 6 % high
 
 The first model fit took the input-referred densities from 10 kHz to 20 MHz with equal weights per point, and read 4.4, 6.4 and 4.1 % over the transistors at typ, slow_cold and fast_hot, with the input capacitance at -0.16 pF at slow_cold. Below 100 kHz the input-referred noise rises with the noise of the stages past the servo's high-pass, which the shaper does not pass. The fit now weights each point by its share of ENC squared, and the model reads 2.2, 3.0 and 1.6 % under the transistors (model_enc).
+
+## Test capacitor 2.6 % over its nominal as drawn
+
+Ct was drawn as a 3.6u square, 20.02 fF of cap_cmim, and the drawn wiring adds 0.51 fF from cal to in, so the coupling read 20.53 fF at typ (testcap bench). The bench divides by the Ct it measures, so its gain error row did not see it, but a user who calibrates with the nominal 20 fF read the calibration pulse 2.6 % high. Ct is now a 3.55u square (19.47 fF), and the coupling reads 19.98 fF at typ. The bench also prints the gain error against the nominal 20 fF (`gain_error_nominal_pct`).
