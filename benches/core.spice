@@ -7,6 +7,6 @@ xcore in cal out baseline iref vdd vss vssq pre prefb repnet repbase int1 int1fb
 cload out 0 2p
 cbaseline baseline 0 2p
 
-* Hold the input npn's thermal node at ambient while the operating point search starts. The extraction
-* drops selft=0, and from a wild first iterate the kit's self-heating network can turn every node NaN.
-.nodeset v(xcore.xpre.xq1.t)=0
+* Hold the input npn's thermal node at ambient, as selft=0 does in the schematic. The extraction drops
+* selft=0, and the live thermal node went NaN during gmin stepping from the initial guess.
+vq1t xcore.xpre.xq1.t 0 0

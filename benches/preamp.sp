@@ -27,9 +27,9 @@ xmt3 ib3 ib3 vss vss sg13_hv_nmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10
 xmt4 ib4 ib4 vss vss sg13_hv_nmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 xmt5 ib5 ib5 vss vss sg13_hv_nmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 
-* Hold the npn's thermal node at ambient while the operating point search starts, as the channel's.
+* Hold the npn's thermal node at ambient, as the channel's.
 * The preamplifier sits in a wrapper so that the node keeps its hierarchical name.
-.nodeset v(xdut.xpre.xq1.t)=0
+vq1t xdut.xpre.xq1.t 0 0
 
 .save v(pre) v(vref)
 .control

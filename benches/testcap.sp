@@ -15,9 +15,9 @@ xpre in cal out out vdd vss vssq vsrc vbp vsink vcasc vclf vlim nagrin_preamp
 xctcopy ctin ctcal ctout vdd vss vssq xch.xcore.vsrc xch.xcore.vbp xch.xcore.vsink xch.xcore.vcasc
 + xch.xcore.vclf xch.xcore.vlim ctcopy
 
-* Hold the copy's npn thermal node at ambient while the operating point search starts, as the channel's.
+* Hold the copy's npn thermal node at ambient, as the channel's.
 * The copy sits in a wrapper so that the node keeps its hierarchical name.
-.nodeset v(xctcopy.xpre.xq1.t)=0
+vctq1t xctcopy.xpre.xq1.t 0 0
 
 .save v(out) v(xch.xcore.vref) v(cal) i(vct)
 .control

@@ -107,3 +107,7 @@ The first model fit took the input-referred densities from 10 kHz to 20 MHz with
 ## Test capacitor 2.6 % over its nominal as drawn
 
 Ct was drawn as a 3.6u square, 20.02 fF of cap_cmim, and the drawn wiring adds 0.51 fF from cal to in, so the coupling read 20.53 fF at typ (testcap bench). The bench divides by the Ct it measures, so its gain error row did not see it, but a user who calibrates with the nominal 20 fF read the calibration pulse 2.6 % high. Ct is now a 3.55u square (19.47 fF), and the coupling reads 19.98 fF at typ. The bench also prints the gain error against the nominal 20 fF (`gain_error_nominal_pct`).
+
+## Thermal node NaN in every DC-start run
+
+Every DC-start run log held "The temperature limiting function received NaN" during dynamic gmin stepping, and each operating point was found only because gmin stepping recovered from that iterate. The extraction writes the input npn without `selft=0`, so its thermal node was live in the channel benches, and its iterate went to NaN. With `selft=0` added to the extracted device line, or with the thermal node tied to ground, the message is gone (enc deck at typ, operating point only). The NaN arose in the live thermal network itself: an npn with self-heating on fixed terminal voltages from vss, added to the same deck, saw none, and the vref replica npn printed the same message only when its own `selft=0` was taken away. The `.nodeset` on the thermal node set the start and did not help. Every bench that holds the drawn preamplifier now ties the npn's thermal node to ground with a 0 V source in place of the `.nodeset`, which holds the device at ambient as `selft=0` does in the schematic. No log of enc, inl and preamp_pm at the three locked corners, nor of the other DC-start benches at typ, holds the message or the transient fallback.
