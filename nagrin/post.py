@@ -19,6 +19,7 @@ PEAK_SEARCH_S = 1e-6
 UNDERSHOOT_DELAY_S = 1e-6
 TAIL_AFTER_PEAK_S = 100e-9
 DRIFT_WINDOW_S = (0.0, 0.9e-6)
+CT_NOMINAL_F = 20e-15
 
 
 def pulse_at(data, charge_time, baseline=BASELINE_S, signal="v(out)"):
@@ -117,8 +118,12 @@ def testcap(folder):
     step_v = np.mean(_near(data, "v(cal)", step_time - BASELINE_S, step_time - GUARD_S)) - cal[-1]
     detector_gain = detector.amplitude / 20e-15
     calibration_gain = calibration.amplitude / (float(capacitance[0]) * step_v)
+
+    # the same with Ct at its nominal value, as a user calibrates
+    nominal_gain = calibration.amplitude / (CT_NOMINAL_F * step_v)
     return {
         "gain_error_pct": abs(calibration_gain / detector_gain - 1) * 100,
+        "gain_error_nominal_pct": (nominal_gain / detector_gain - 1) * 100,
         "ct_ff": float(capacitance[0]) * 1e15,
         "op_drift_mv": _op_drift(data),
     }

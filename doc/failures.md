@@ -109,3 +109,11 @@ The first model fit took the input-referred densities from 10 kHz to 20 MHz with
 After 40 fC, `out` fell below its baseline by 0.99 % of the peak at fast_hot, 0.51 % at typ and 0.32 % at slow_cold, 130 to 300 ns after the charge (tail_pct of the undershoot bench). The undershoot row, read 1 us after the charge, missed it. Rpz was two units of Rf in parallel, so Rpz Cd equalled Rf Cf (118.4, 200.3 and 319.9 ns at fast_hot, typ and slow_cold, from the kit's unit resistor and capacitor at each corner). The preamplifier's rise pole shortens its decay below Rf Cf, to 111.2, 192.7 and 311.5 ns (preamp bench), so the zero sat above the pole and left a negative tail with the preamplifier's decay. The shaper does not make the lobe by itself. With the preamplifier replaced in a scratch copy of the fast_hot deck by an ideal source that decays with exactly Rpz Cd, `out` approached the servo's own undershoot (-0.136 %) from above, with no lobe. With a 111.2 ns decay the lobe came back at -0.81 %.
 
 Rpz is now four series pairs of the unit in parallel (50k) with a string of eight units across them, 47.06k, which puts Rpz Cd 5.9 % under Rf Cf, on the decay at fast_hot. Eight units in the pairs rather than two halve Rpz's share of the spread under mismatch, because rhigh's mismatch is drawn per device. Gain and noise do not move, because Cd is unchanged. The lobe now reads at most 0.18 % (0.27 % over 10 mismatch samples) at fast_hot, where the servo's undershoot is most of it (`signoff sim signoff/nagrin.toml undershoot --corner C`). typ and slow_cold are slightly over-corrected and have no lobe, but `out` sits above the baseline 300 ns after the charge by 0.12 % at typ and 0.38 % at slow_cold (0.49 % in the worst mismatch sample), which no row judges.
+
+## Test capacitor 2.6 % over its nominal as drawn
+
+Ct was drawn as a 3.6u square, 20.02 fF of cap_cmim, and the drawn wiring adds 0.51 fF from cal to in, so the coupling read 20.53 fF at typ (testcap bench). The bench divides by the Ct it measures, so its gain error row did not see it, but a user who calibrates with the nominal 20 fF read the calibration pulse 2.6 % high. Ct is now a 3.55u square (19.47 fF), and the coupling reads 19.98 fF at typ. The bench also prints the gain error against the nominal 20 fF (`gain_error_nominal_pct`).
+
+## Thermal node NaN in every DC-start run
+
+Every DC-start run log held "The temperature limiting function received NaN" during dynamic gmin stepping, and each operating point was found only because gmin stepping recovered from that iterate. The extraction writes the input npn without `selft=0`, so its thermal node was live in the channel benches, and its iterate went to NaN. With `selft=0` added to the extracted device line, or with the thermal node tied to ground, the message is gone (enc deck at typ, operating point only). The NaN arose in the live thermal network itself: an npn with self-heating on fixed terminal voltages from vss, added to the same deck, saw none, and the vref replica npn printed the same message only when its own `selft=0` was taken away. The `.nodeset` on the thermal node set the start and did not help. Every bench that holds the drawn preamplifier now ties the npn's thermal node to ground with a 0 V source in place of the `.nodeset`, which holds the device at ambient as `selft=0` does in the schematic. No log of enc, inl and preamp_pm at the three locked corners, nor of the other DC-start benches at typ, holds the message or the transient fallback.
