@@ -384,3 +384,21 @@ def rate_shift(peaks, settled=10):
     change = (np.mean(last) / peaks[0] - 1) * 100
     spread = (np.max(last) - np.min(last)) / np.mean(last) * 100
     return float(change), float(spread)
+
+
+def settling_time(t, v, band, final_window):
+    """Last time v lies outside band of its mean over final_window, and that mean.
+
+    The record must reach past the window's end; a signal that never leaves the band settles at t[0].
+    """
+    start, stop = final_window
+    inside = (t >= start) & (t <= stop)
+    if not np.any(inside) or t[-1] < stop:
+        raise ValueError(f"the record does not cover the final window {start} to {stop} s")
+    final = float(np.mean(v[inside]))
+    outside = np.flatnonzero(np.abs(v - final) > band)
+    if outside.size == 0:
+        return float(t[0]), final
+    if outside[-1] >= np.flatnonzero(inside)[0]:
+        raise ValueError("the signal is still outside the band in the final window")
+    return float(t[outside[-1] + 1]), final

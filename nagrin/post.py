@@ -176,6 +176,22 @@ def rate(folder):
     }
 
 
+SETTLE_BAND_V = 1e-3
+SETTLE_FINAL_S = (140e-6, 150e-6)
+
+
+def settle(folder):
+    data = measure.read_wrdata(folder / "settle.txt")
+    offset = data["v(out)"] - data["v(baseline)"]
+    time, final = measure.settling_time(data["time"], offset, SETTLE_BAND_V, SETTLE_FINAL_S)
+    return {
+        "settle_us": time * 1e6,
+        "final_offset_mv": final * 1e3,
+        "offset_at_30us_mv": float(np.interp(30e-6, data["time"], offset)) * 1e3,
+        "correction_v": float(np.mean(_near(data, "corr", *SETTLE_FINAL_S))),
+    }
+
+
 def _phase_margin(folder, loop):
     voltage = measure.read_wrdata(folder / f"{loop}_v.txt")
     current = measure.read_wrdata(folder / f"{loop}_i.txt")
@@ -253,7 +269,7 @@ def preamp(folder):
 
 
 BENCHES = {bench.__name__: bench for bench in
-           (function, enc, inl, undershoot, testcap, power, baseline, rate, preamp_pm, shaper_pm, holder_pm, replica_pm, preamp)}
+           (function, enc, inl, undershoot, testcap, power, baseline, rate, settle, preamp_pm, shaper_pm, holder_pm, replica_pm, preamp)}
 
 
 def print_figures(figures):
