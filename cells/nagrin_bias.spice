@@ -61,8 +61,15 @@ xrclf vclf vcasc vss rppd w=2u l=153u
 * 20k: the clamp gate 0.2 V above the cascode gate, so the clamp carries 1.1 to 2.6 uA in operation, not 2 to 8 uA
 xcclf vclf vcasc cap_cmim w=81.6u l=81.6u
 * 10 pF across it: the resistor's noise would reach the fold node through the clamp
-xrcasc vcasc vss vss rppd w=2u l=191u
-* 25k: 0.25 V, so the fold node sits one cascode VSG above it
+
+* cascode gate, a fixed VGS under slim
+xmcf1 vdd vlim cf1 vss sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7u
+* a copy of the limiter's reference diode at its current: cf1 sits at slim on the filtered gate line
+xmcf2 cf1 cf1 vcasc vss sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.7u pd=8.7u
+* about 1 V at 10 uA: the fold node rests 0.14 to 0.18 V above pre's rest level, and follows it when a slow
+* npn lifts pre (a fixed gate left the cascode 0.06 V at the 40 fC top at ff with wcs passives and hbt, 85 C)
+xmcsk vcasc n0 vss vss sg13_hv_nmos w=8u l=2u ng=2 as=2.72p ad=2.72p ps=16.7u pd=16.7u
+* 20 uA: the clamp gate's 10 uA and 10 uA for the two above; uncascoded for the 0.27 V of vcasc at slow_cold
 
 * out limiter gate, 10 uA into the replica's collector
 xmp6 pc6 vbp vdd vdd sg13_hv_pmos w=8u l=2u ng=2 as=2.72p ad=2.72p ps=16.7u pd=16.7u
