@@ -103,3 +103,7 @@ With the servo in place, the baseline bench at fast_hot found no DC operating po
 ## Model ENC 4 to 6 % high
 
 The first model fit took the input-referred densities from 10 kHz to 20 MHz with equal weights per point, and read 4.4, 6.4 and 4.1 % over the transistors at typ, slow_cold and fast_hot, with the input capacitance at -0.16 pF at slow_cold. Below 100 kHz the input-referred noise rises with the noise of the stages past the servo's high-pass, which the shaper does not pass. The fit now weights each point by its share of ENC squared, and the model reads 2.2, 3.0 and 1.6 % under the transistors (model_enc).
+
+## Fold cascode out of saturation on slow npns at 85 C
+
+At ff with wcs passives and wcs hbt, 85 C, INL read 0.95 % at 3.6 V and 1.00 % at 3.0 V (inl bench at ff_slowall_hot, the second with `--at vdd=3.0`). The slow npn's base current in Rf lifts pre to 1.08 V there, and the high-impedance node with it, while the fold cascode's gate was 10 uA in 25k to ground and held the fold node at 0.95 V. The cascode had 0.06 V left at the 40 fC top. The gate is now one NMOS VGS under the limiter's reference, which sits a fixed drop above the vref replica's collector, so the fold node follows pre's rest level. INL reads 0.12 and 0.14 % there and 0.19 % at tt with wcs hbt, 85 C (the same bench). The attempts are recorded under doc/attempts.
