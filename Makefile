@@ -73,7 +73,7 @@ crossings: deps gds
 	@for bench in $(CROSSING_BENCHES); do ( for corner in $(CROSSINGS); do \
 	  signoff sim benches/crossings.toml $$bench --corner $$corner > build/crossings/$$bench-$$corner.log 2>&1 \
 	    || echo "$$bench at $$corner: a row missed or a run failed"; done ) & done; wait
-	@grep -H " = " build/crossings/*.log
+	@grep -H "=" build/crossings/*.log | grep -v "^[^:]*:row "
 
 # the datasheet's curves from the last sign-off run (make test), committed with this script
 plots:

@@ -18,7 +18,7 @@ xmcas hz vcasc fold fold sg13_hv_pmos w=40u l=0.5u ng=8 as=13.6p ad=13.6p ps=80.
 
 * fold clamp, off in operation
 xmfc vss vclf fold fold sg13_hv_pmos w=80u l=0.5u ng=16 as=27.2p ad=27.2p ps=161.4u pd=161.4u
-* gate 0.15 V above vcasc: takes the fold source's current while the npn is off, so VCE stays under 1.4 V
+* gate about 0.2 V above vcasc: takes the fold source's current while the npn is off, so VCE stays under 1.4 V
 
 * sink, 25 uA
 xmsink hz vsink ssink vss sg13_hv_nmos w=80u l=2u ng=16 as=27.2p ad=27.2p ps=161.4u pd=161.4u

@@ -117,3 +117,7 @@ Ct was drawn as a 3.6u square, 20.02 fF of cap_cmim, and the drawn wiring adds 0
 ## Thermal node NaN in every DC-start run
 
 Every DC-start run log held "The temperature limiting function received NaN" during dynamic gmin stepping, and each operating point was found only because gmin stepping recovered from that iterate. The extraction writes the input npn without `selft=0`, so its thermal node was live in the channel benches, and its iterate went to NaN. With `selft=0` added to the extracted device line, or with the thermal node tied to ground, the message is gone (enc deck at typ, operating point only). The NaN arose in the live thermal network itself: an npn with self-heating on fixed terminal voltages from vss, added to the same deck, saw none, and the vref replica npn printed the same message only when its own `selft=0` was taken away. The `.nodeset` on the thermal node set the start and did not help. Every bench that holds the drawn preamplifier now ties the npn's thermal node to ground with a 0 V source in place of the `.nodeset`, which holds the device at ambient as `selft=0` does in the schematic. No log of enc, inl and preamp_pm at the three locked corners, nor of the other DC-start benches at typ, holds the message or the transient fallback.
+
+## Fold cascode out of saturation on slow npns at 85 C
+
+At ff with wcs passives and wcs hbt, 85 C, INL read 0.95 % at 3.6 V and 1.00 % at 3.0 V (inl bench at ff_slowall_hot, the second with `--at vdd=3.0`). The slow npn's base current in Rf lifts pre to 1.08 V there, and the high-impedance node with it, while the fold cascode's gate was 10 uA in 25k to ground and held the fold node at 0.95 V. The cascode had 0.06 V left at the 40 fC top. The gate is now one NMOS VGS under the limiter's reference, which sits a fixed drop above the vref replica's collector, so the fold node follows pre's rest level. INL reads 0.12 and 0.14 % there and 0.19 % at tt with wcs hbt, 85 C (the same bench). The attempts are recorded under doc/attempts.
