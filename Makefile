@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CONFIG := signoff/nagrin.toml
 CORNERS := typ slow_cold fast_hot
-BENCHES := function enc inl undershoot baseline preamp_pm shaper_pm holder_pm replica_pm testcap power
+BENCHES := function enc inl undershoot baseline rate settle preamp_pm shaper_pm holder_pm replica_pm testcap power
 PRINT_PENDING = echo "signoff/pending:"; cat signoff/pending
 
 .PHONY: typical test deps npn-table gds rules tests signoff pending corners lock other-order crossings layout-plot baseline-causes plots
