@@ -23,7 +23,6 @@ SEED = 1
 PULSES = 20000
 RATES = (10e3, 20e3, 50e3, 100e3, 200e3, 500e3)
 STUDY_RATE = 200e3
-ENC_CAPACITANCES_PF = (1, 2, 3, 5, 7, 10, 15, 20)
 
 # single pulses of the holder run, and the rate bench's train
 HOLDER_CHARGES_FC = (0.5, 2.64, 10, 40)
@@ -130,11 +129,13 @@ def block_models(folder):
     folders = {name: folder / f"noise_{name}" for name in DETECTOR_CAPACITANCES}
     run_decks([("benches/model_noise.sp", path, {"cdet=5p": f"cdet={name}"}) for name, path in folders.items()])
 
-    # preamplifier fit and shaper transfer at 5 pF
-    ac = measure.read_wrdata(folders["5p"] / "model_ac.txt")
-    preamp = preamp_fit(ac["frequency"], ac["pre"])
-    shaper = model.Sampled(ac["frequency"], ac["v(out)"] / ac["pre"])
-    transfer = model.Cascade(preamp, shaper)
+    # preamplifier fit and shaper transfer at each capacitance
+    transfers = {}
+    for name, path in folders.items():
+        ac = measure.read_wrdata(path / "model_ac.txt")
+        fitted = preamp_fit(ac["frequency"], ac["pre"])
+        transfers[name] = fitted, model.Cascade(fitted, model.Sampled(ac["frequency"], ac["v(out)"] / ac["pre"]))
+    preamp, transfer = transfers["5p"]
 
     # noise densities, fit where the shaper takes its noise
     names = [f"inoise_{name}" for name in DETECTOR_CAPACITANCES]
@@ -144,7 +145,18 @@ def block_models(folder):
     kernels = ((2 * np.pi * freq) ** 2 * gain2 * freq, gain2 * freq)
     noise, input_capacitance = model.fit_input_noise(
         freq, list(DETECTOR_CAPACITANCES.values()), [table[name] for name in names], NOISE_BAND_HZ, kernels)
-    return noise, input_capacitance, preamp, transfer
+
+    # the fit against each run's own density, both through that run's own transfer
+    residuals = []
+    for name, capacitance in DETECTOR_CAPACITANCES.items():
+        own = transfers[name][1]
+        fitted = model.enc(noise, own, input_capacitance + capacitance).total
+        _, peak = model.impulse_peak(own)
+        measured = math.sqrt(model.output_noise(freq, table[f"inoise_{name}"], own)) / (abs(peak) * model.ELECTRON)
+        residuals.append((fitted / measured - 1) * 100)
+    fit = {"transfers": {name: pair[1] for name, pair in transfers.items()},
+           "residual_pct": max(residuals, key=abs)}
+    return noise, input_capacitance, preamp, transfer, fit
 
 
 def preamp_figures(preamp):
@@ -172,18 +184,19 @@ def enc_bench(folder):
     transistor_folder = run_deck("benches/enc.sp", folder / "enc")
     transistor = post.enc(transistor_folder)
     shot = post.pulse_at(measure.read_wrdata(transistor_folder / "enc_pulse.txt"), 1e-6)
-    noise, input_capacitance, preamp, transfer = block_models(folder)
+    noise, input_capacitance, preamp, transfer, fit = block_models(folder)
 
     # model ENC at 5 pF; the measured parallel density already holds the leakage shot noise
     result = model.enc(noise, transfer, input_capacitance + DETECTOR_F)
     error = (result.total / transistor["enc_e"] - 1) * 100
 
-    # ENC against detector capacitance
+    # ENC at each simulated detector capacitance, through its own transfer
     with open(folder / "enc_capacitance.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["detector_pf", "enc_e"])
-        for capacitance in ENC_CAPACITANCES_PF:
-            writer.writerow([capacitance, model.enc(noise, transfer, input_capacitance + capacitance * 1e-12).total])
+        for name, capacitance in DETECTOR_CAPACITANCES.items():
+            own = fit["transfers"][name]
+            writer.writerow([capacitance * 1e12, model.enc(noise, own, input_capacitance + capacitance).total])
 
     return {
         "enc_error_pct": abs(error),
@@ -200,6 +213,7 @@ def enc_bench(folder):
         "peaking_ns": model.peaking_time(transfer) * 1e9,
         "transistor_peaking_ns": shot.peaking_time * 1e9,
         "line_fwhm_kev": model.line_fwhm_ev(LINE_EV, result.total) * 1e-3,
+        "noise_fit_residual_pct": fit["residual_pct"],
     }
 
 
@@ -250,7 +264,7 @@ def rate_bench(folder):
     with ThreadPoolExecutor(max_workers=3) as pool:
         trains = [pool.submit(transistor_train, folder, charge) for charge in (LINE_CHARGE_FC, 40.0)]
         holder_run = pool.submit(holder_response, folder)
-        noise, input_capacitance, _, transfer = block_models(folder)
+        noise, input_capacitance, _, transfer, _ = block_models(folder)
         gain, charges = charge_gain(folder)
         holder, holder_figures = holder_run.result()
         transistors = {charge: job.result() for charge, job in zip((LINE_CHARGE_FC, 40.0), trains)}

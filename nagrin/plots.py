@@ -65,9 +65,9 @@ def enc(runs, npn, out):
     # against detector capacitance, model at each corner
     for corner in CORNERS:
         curve = _read_csv(runs / "model_enc" / corner / "enc_capacitance.csv")
-        left.plot(curve["detector_pf"], curve["enc_e"], color=COLOURS[corner], label=corner)
+        left.plot(curve["detector_pf"], curve["enc_e"], marker="o", color=COLOURS[corner], label=corner)
     left.axhline(700, color="grey", linestyle="--", linewidth=0.8)
-    _label(left, "detector capacitance (pF)", "ENC (e rms, estimate)", "model, from .noise")
+    _label(left, "detector capacitance (pF)", "ENC (e rms, estimate)", "model, simulated capacitances only")
 
     # against collector current, from the npn13G2 table
     tables = sorted(npn.glob("*.csv"))
@@ -111,7 +111,7 @@ def rate(runs, out):
     figure, (left, right) = plt.subplots(1, 2, figsize=(SIZE_IN[0] * 1.6, SIZE_IN[1]))
     kilo = data["rate_per_s"] * 1e-3
     left.semilogx(kilo, data["shift_local_pct"], marker="o", color="black", label="local baseline")
-    left.semilogx(kilo, data["shift_absolute_pct"], marker="s", color="tab:red", label="baseline port")
+    left.semilogx(kilo, data["shift_port_pct"], marker="s", color="tab:red", label="baseline port")
     left.axhspan(-0.2, 0.2, color="grey", alpha=0.1)
     _label(left, "rate (k pulses/s)", "centroid shift (%)")
     right.semilogx(kilo, data["throughput_pct"], marker="o", color="black")

@@ -12,6 +12,7 @@ import pytest
 # Put the repository root on the path because the project has no package install.
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
+from nagrin import measure  # noqa: E402
 from nagrin.measure import (  # noqa: E402
     ELECTRON_CHARGE_C,
     charge_gain_mv_per_fc,
@@ -592,3 +593,62 @@ def test_ngspice_tian_two_pole(tmp_path):
     naive_margin, _ = phase_margin(run_1["frequency"], voltage_ratio)
     print(f"voltage ratio alone: PM {naive_margin:.1f} deg")
     assert abs(naive_margin - expected_margin) > 10
+
+
+# Train peaks and settling
+
+def train(peaks, period=5e-6, first=1e-6, step=1e-9):
+    t = np.arange(0, first + len(peaks) * period, step)
+    v = np.zeros_like(t)
+    for k, peak in enumerate(peaks):
+        x = np.clip((t - first - k * period) / 20e-9, 0, None)
+        v += peak * np.e**2 / 4 * x**2 * np.exp(-x)
+    return t, v
+
+
+def test_train_peaks_against_the_reference():
+    t, v = train([1.0, 0.9, 0.8])
+    reference = np.full(t.size, 0.05)
+    peaks = measure.train_peaks(t, v + 0.05, reference, 1e-6, 5e-6, 1e-6)
+    assert peaks == pytest.approx([1.0, 0.9, 0.8], rel=1e-4)
+
+
+def test_train_peaks_needs_two_pulses_and_a_fitting_window():
+    t, v = train([1.0])
+    with pytest.raises(ValueError, match="at least two"):
+        measure.train_peaks(t, v, np.zeros_like(t), 1e-6, 5e-6, 1e-6)
+    with pytest.raises(ValueError, match="no longer than the period"):
+        measure.train_peaks(t, v, np.zeros_like(t), 1e-6, 5e-6, 6e-6)
+
+
+@pytest.mark.parametrize("settled, expected", [(0.99, -1.0), (1.02, 2.0)])
+def test_rate_shift_sign_and_size(settled, expected):
+    change, spread = measure.rate_shift([1.0] + [settled] * 10)
+    assert change == pytest.approx(expected)
+    assert spread == 0
+
+
+def test_rate_shift_spread_of_the_last_ten():
+    change, spread = measure.rate_shift([1.0, 0.5] + [1.0] * 9 + [1.01])
+    assert spread == pytest.approx(1.0 / 1.001 * 1.0, rel=1e-3)
+    assert change == pytest.approx(0.1, rel=1e-6)
+
+
+def test_rate_shift_needs_eleven_pulses():
+    with pytest.raises(ValueError, match="settled"):
+        measure.rate_shift([1.0] * 10)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_settling_time_of_a_decay(sign):
+    t = np.linspace(0, 100e-6, 100001)
+    v = 0.2 + sign * 0.1 * np.exp(-t / 5e-6)
+    time, final = measure.settling_time(t, v, 1e-3, (90e-6, 100e-6))
+    assert time == pytest.approx(5e-6 * np.log(100), rel=1e-3)
+    assert final == pytest.approx(0.2, rel=1e-6)
+
+
+def test_settling_time_needs_the_final_window():
+    t = np.linspace(0, 50e-6, 1001)
+    with pytest.raises(ValueError, match="does not cover"):
+        measure.settling_time(t, np.zeros_like(t), 1e-3, (90e-6, 100e-6))

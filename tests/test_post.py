@@ -452,6 +452,32 @@ def test_rate_with_too_few_pulses_fails(tmp_path):
         post.rate(tmp_path)
 
 
+# settle bench
+
+def write_settle(folder, tau=10e-6, start=0.5):
+    t = time_grid((0, 150.02e-6, 20e-9))
+    baseline = np.full(t.size, 0.85)
+    out = baseline + start * np.exp(-t / tau) + 0.4e-3
+    write_wrdata(folder / "settle.txt", "time", t,
+                 {"v(out)": out, "v(baseline)": baseline, "corr": np.full(t.size, 0.88)})
+
+
+@pytest.mark.parametrize("tau", [5e-6, 10e-6])
+def test_settle_time(tmp_path, tau):
+    write_settle(tmp_path, tau)
+    figures = post.settle(tmp_path)
+    print("settle", figures)
+    # within 1 mV of the final offset once 0.5 exp(-t / tau) falls under 1 mV
+    assert figures["settle_us"] == pytest.approx(tau * math.log(500) * 1e6, rel=2e-3)
+    assert figures["final_offset_mv"] == pytest.approx(0.4, rel=1e-3)
+
+
+def test_settle_still_moving_fails(tmp_path):
+    write_settle(tmp_path, tau=40e-6)
+    with pytest.raises(ValueError, match="still outside"):
+        post.settle(tmp_path)
+
+
 # power bench
 
 POWER_VOLTAGE_V = 3.3
@@ -634,6 +660,7 @@ WRITERS = {
     "power": (write_power, ["power.txt"]),
     "baseline": (write_baseline, ["baseline.txt"]),
     "rate": (write_rate, ["rate.txt"]),
+    "settle": (write_settle, ["settle.txt"]),
     **{bench: (lambda folder, bench=bench: write_loops(folder, bench),
                [f"{loop}_{run}.txt" for loop in loops for run in "vi"] + [f"{bench}_drift.txt"])
        for bench, loops in BENCH_LOOPS.items()},
