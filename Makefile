@@ -5,14 +5,14 @@ CORNERS := typ slow_cold fast_hot
 BENCHES := function enc inl undershoot baseline rate settle preamp_pm shaper_pm holder_pm replica_pm testcap power
 PRINT_PENDING = echo "signoff/pending:"; cat signoff/pending
 
-.PHONY: typical test deps npn-table gds rules tests signoff pending corners lock other-order crossings layout-plot baseline-causes plots
+.PHONY: typical test deps npn-table gds rules antenna tests signoff pending corners lock other-order crossings layout-plot baseline-causes plots
 
 # main job: every bench at the typical corner
 typical: deps gds
 	@status=0; for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner typ || status=1; done; exit $$status
 
 # CI: build, unit tests, the whole sign-off, the pending list
-test: deps npn-table gds rules tests signoff
+test: deps npn-table gds rules antenna tests signoff
 
 deps:
 	@command -v ngspice >/dev/null || { echo "ngspice is missing"; exit 1; }
@@ -34,6 +34,17 @@ gds:
 # the project's own measure of LU.b and the wide-metal spacing rules on the built preamplifier
 rules: gds
 	$(PYTHON) layout/rules.py build/gds/nagrin_preamp.gds --cell nagrin_preamp
+
+# the kit's antenna rules on the built preamplifier, which the sign-off's DRC does not run
+PYTHON_EXE ?= /opt/eda/bin/python3
+KIT_DRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc
+antenna: gds
+	@rm -rf build/antenna; mkdir -p build/antenna
+	cd $(KIT_DRC) && $(PYTHON_EXE) run_drc.py --path=$(CURDIR)/build/gds/nagrin_preamp.gds --topcell=nagrin_preamp \
+	  --antenna_only --run_dir=$(CURDIR)/build/antenna > $(CURDIR)/build/antenna/run.log 2>&1 || true
+	@grep -q "No DRC violations detected" build/antenna/run.log \
+	  || { echo "antenna: violations or no result, see build/antenna/run.log"; exit 1; }
+	@echo "antenna: no violation of the kit's antenna rules"
 
 # the committed layout picture, remade by hand after a redraw
 layout-plot: gds
@@ -67,7 +78,7 @@ baseline-causes: deps
 
 # each block's shortest bench at the crossings of the ranges and two slow-npn hot cases (outside CI); one job per bench
 CROSSINGS := slow_cold ff_hot_low ss_fastrc_low ss_fastrc_high ff_slowrc_low ff_slowrc_high tt_slowhbt_hot ff_slowall_hot
-CROSSING_BENCHES := function inl preamp_pm shaper_pm holder_pm replica_pm baseline
+CROSSING_BENCHES := function inl undershoot settle preamp_pm shaper_pm holder_pm replica_pm baseline
 crossings: deps gds
 	@mkdir -p build/crossings
 	@for bench in $(CROSSING_BENCHES); do ( for corner in $(CROSSINGS); do \

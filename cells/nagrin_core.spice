@@ -36,4 +36,11 @@ cw_basebuf basebuf vss 10f
 cw_corr corr vss 20f
 cw_vref vref vss 40f
 cw_rep repbase vss 10f
+cw_vsrc vsrc vss 20f
+cw_vbp vbp vss 20f
+cw_vsink vsink vss 20f
+cw_vcasc vcasc vss 20f
+cw_vclf vclf vss 20f
+cw_vlim vlim vss 20f
+* bias lines into the drawn preamplifier: about 150 um of Metal2 each from the bias block
 .ends nagrin_core

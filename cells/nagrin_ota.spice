@@ -3,7 +3,7 @@
 
 * Mirror the bias from ib
 xmnb ib ib vss vss sg13_hv_nmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u  $ ib diode, long L
-xmnr pb ib vss vss sg13_hv_nmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u  $ 1:1 copy, 10 uA
+xmnr pb ib vss vss sg13_hv_nmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u  $ 1:1 copy of ib
 xmpb pb pb vdd vdd sg13_hv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u  $ PMOS reference unit
 
 * Amplify at the PMOS pair

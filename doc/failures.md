@@ -121,3 +121,15 @@ Every DC-start run log held "The temperature limiting function received NaN" dur
 ## Fold cascode out of saturation on slow npns at 85 C
 
 At ff with wcs passives and wcs hbt, 85 C, INL read 0.95 % at 3.6 V and 1.00 % at 3.0 V (inl bench at ff_slowall_hot, the second with `--at vdd=3.0`). The slow npn's base current in Rf lifts pre to 1.08 V there, and the high-impedance node with it, while the fold cascode's gate was 10 uA in 25k to ground and held the fold node at 0.95 V. The cascode had 0.06 V left at the 40 fC top. The gate is now one NMOS VGS under the limiter's reference, which sits a fixed drop above the vref replica's collector, so the fold node follows pre's rest level. INL reads 0.12 and 0.14 % there and 0.19 % at tt with wcs hbt, 85 C (the same bench). The attempts are recorded under doc/attempts.
+
+## Linear servo shifting the peak at rate
+
+The servo held the mean of out on baseline, so at 200k pulses per second the quiet level fell by the rate times the pulse's area, 1.13 % of the peak against the `baseline` port (model_rate). It is replaced by `nagrin_holder`, whose gain stage (about 30) drives a PMOS follower that can only rise at 62 mV/us into 2 pF. A pulse leaves the integrator a charge of about its length times the follower's 35 mV of linear range, divided by the gain, so the shift falls to -0.08 % at the 59.5 keV line and -0.01 % at 40 fC at typ (rate bench).
+
+## Holder loop ringing in the model's open transfer
+
+The model takes the channel's transfer with the holder closed at DC only, as shaper_pm did with an LC of 5 Hz. With the holder's loop gain about 30 times the servo's, the LC closure rang near 100 Hz, and the template carried a slow tail that read as a 0.8 % shift at 200k pulses per second. An RC of 1e9 s now holds the holder's loop gain under 1e-4 from 1 Hz up, in model_noise and shaper_pm.
+
+## Model shift against the port read on a reference without the holder
+
+The first model shift against the port took the train's peaks with the holder's offsets and the isolated line's peaks without them. The holder moves out by about -0.14 mV within the first 50 ns of a 2.64 fC pulse, through its integrator's output, so the model read -0.30 % where the holder's effect of the neighbours alone is about -0.09 %. The isolated line now carries each pulse's own holder response at its peak, as the transistors' isolated pulse does.
