@@ -26,7 +26,7 @@ let int1_less_vref_mv = (v(xch.int1) - vref_v) * 1000
 let int2_less_vref_mv = (v(xch.int2) - vref_v) * 1000
 let out_less_vref_mv = (v(out) - vref_v) * 1000
 
-* port and servo
+* port and holder
 let out_less_baseline_mv = (v(out) - v(baseline)) * 1000
 let correction_v = v(xch.corr)
 print pre_v vref_v pre_less_replica_mv ic_input_ua ic_replica_x5_ua beta_input beta_replica clamp_ua replica_clamp_ua

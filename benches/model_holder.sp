@@ -21,8 +21,8 @@ vicorr corrfb corr dc 0 ac 1
 set wr_singlescale
 set wr_vecnames
 
-* out per volt at the holder's output, below the shaper's band
-ac lin 3 1k 10k
+* out per volt at the holder's output
+ac dec 20 1k 1g
 let beta = v(out) / v(corrfb)
 wrdata model_holder_gain.txt beta
 

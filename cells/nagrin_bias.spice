@@ -32,7 +32,7 @@ xmp8c ib4 pd0 pc8 vdd sg13_hv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4
 * 2.5 uA for the baseline buffer, which drives a DC level only
 xmp9 pc9 vbp vdd vdd sg13_hv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7u
 xmp9c ib5 pd0 pc9 vdd sg13_hv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7u
-* 2.5 uA for the baseline servo
+* 2.5 uA for the baseline holder
 
 * degenerated source reference, 10 uA
 xmsref vsrcd vsrcd sref vdd sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.7u pd=8.7u

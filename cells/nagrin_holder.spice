@@ -33,8 +33,9 @@ xrg17 rg16 rg17 vss rhigh w=0.5u l=30.8u
 xrg18 rg17 rg18 vss rhigh w=0.5u l=30.8u
 xrg19 rg18 rg19 vss rhigh w=0.5u l=30.8u
 xrg20 rg19 da vss rhigh w=0.5u l=30.8u
-* Rg 2 Meg from o1 to the diode: gain gm Rg / 2, about 30, so the stage leaves its linear range 1 to 2 mV above
-* the quiet level and every pulse from 0.5 fC up drives it to its limit; no DC flows in it, so o1 rests on da
+* Rg 2 Meg from o1 to the diode: gain gm Rg / 2, 17 to 31 over the corners, so the stage leaves its linear range
+* 1 to 2 mV above the quiet level and every pulse from 0.5 fC up drives it to its limit; no DC flows in it, so o1
+* rests on da
 
 * rectifier: PMOS followers, slow upwards
 xmf vss o1 f f sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ weak inversion, cuts off on a pulse
@@ -42,7 +43,8 @@ xmfr vss da fr fr sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68
 xcr f vss cap_cmim w=36.5u l=36.5u
 * Cr 2 pF: a pulse lets the 0.125 uA source lift f at only 60 mV/us, while f falls at once
 xcrr fr vss cap_cmim w=18.3u l=18.3u
-* 0.5 pF on the reference side filters da's dip while the pair is steered
+* 0.5 pF on the reference side, as on f. Note that fr follows da's dip at once while a pulse steers the pair; a
+* 1.2 Meg and 1 pF filter ahead of its gate left the shift at rate as it was (rate bench, typ).
 
 * integrator of f against fr
 xa fr s corr ib vdd vss nagrin_ota pair_l=1u mirror_w=30u mirror_l=3u
@@ -78,4 +80,10 @@ xrs3 rs2 rs3 vss rhigh w=0.5u l=30.8u
 xrs4 rs3 rs4 vss rhigh w=0.5u l=30.8u
 xrs5 rs4 sum vss rhigh w=0.5u l=30.8u
 * Rs 500k: out moves by 0.147 of corr
+
+* estimated wire loads
+cw_o1 o1 vss 10f
+cw_da da vss 10f
+cw_tail tail vss 10f
+cw_s s vss 10f
 .ends nagrin_holder

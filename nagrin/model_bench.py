@@ -230,17 +230,31 @@ def holder_response(folder):
 
 
 def read_holder(run):
-    """HolderResponse and its figures from the files of a model_holder run."""
-    gain = measure.read_wrdata(run / "model_holder_gain.txt")["beta"]
-    beta = float(np.mean(gain.real))
-    if not np.allclose(gain.real, beta, rtol=0.02) or beta == 0:
-        raise ValueError(f"holder gain into out is not flat below 10 kHz: {gain}")
+    """HolderResponse and its figures from the files of a model_holder run.
+
+    The holder's output moves fast while a pulse loads it through Rs, so each
+    response is its move filtered by the transfer from the holder's output to
+    out, not its move times the low-frequency gain.
+    """
+    gain = measure.read_wrdata(run / "model_holder_gain.txt")
+    low = gain["frequency"] <= 10e3
+    if np.count_nonzero(low) < 2:
+        raise ValueError("the holder's gain into out needs two points up to 10 kHz")
+    beta = float(np.mean(gain["beta"][low].real))
+    if beta == 0 or not np.allclose(gain["beta"][low], beta, rtol=0.02):
+        raise ValueError(f"holder gain into out is not flat up to 10 kHz: {gain['beta'][low]}")
+    transfer = model.Sampled(gain["frequency"], gain["beta"])
+
+    # each pulse's move of the holder's output, filtered into out
     data = measure.read_wrdata(run / "model_holder.txt")
     grid = np.arange(0, HOLDER_RECORD_S + HOLDER_STEP_S / 2, HOLDER_STEP_S)
+    length = 2 * grid.size
+    response = transfer.response(np.fft.rfftfreq(length, HOLDER_STEP_S))
     responses = []
     for time in HOLDER_TIMES_S:
         before = post._near(data, "corr", time - 0.5e-6, time - post.GUARD_S)
-        responses.append(beta * (np.interp(time + grid, data["time"], data["corr"]) - np.mean(before)))
+        move = np.interp(time + grid, data["time"], data["corr"]) - np.mean(before)
+        responses.append(np.fft.irfft(np.fft.rfft(move, length) * response, length)[:grid.size])
     responses = np.array(responses)
     holder = model.HolderResponse(HOLDER_STEP_S, np.array(HOLDER_CHARGES_FC) * 1e-15, responses)
     figures = {"holder_gain": beta,

@@ -162,8 +162,10 @@ def test_plots_fail_without_runs(tmp_path, capsys):
 # Holder block run
 
 def write_holder_run(folder, beta=(0.15, 0.15, 0.15), kick=-1e-3):
+    """A holder whose output kicks and decays with 2 us after each pulse, into out through a flat gain."""
     folder.mkdir(parents=True, exist_ok=True)
-    rows = ["frequency beta beta"] + [f"{f:g} {b:g} 0" for f, b in zip((1e3, 5.5e3, 1e4), beta)]
+    freq = (1e3, 5.5e3, 1e4, 1e6, 1e9)
+    rows = ["frequency beta beta"] + [f"{f:g} {b:g} 0" for f, b in zip(freq, (*beta, beta[-1], beta[-1]))]
     (folder / "model_holder_gain.txt").write_text("\n".join(rows) + "\n")
     times = np.arange(0, 100e-6, 20e-9)
     corr = np.full(times.size, 0.8)
@@ -197,6 +199,20 @@ def test_garbled_holder_run_fails(tmp_path):
     (tmp_path / "model_holder.txt").write_text("\n".join(text) + "\n")
     with pytest.raises(ValueError, match="non-numeric"):
         model_bench.read_holder(tmp_path)
+
+
+def test_holder_response_is_filtered_into_out(tmp_path):
+    # a pole at 1 MHz between the holder's output and out slows the kick's edge but keeps its area
+    write_holder_run(tmp_path)
+    freq = np.logspace(3, 9, 61)
+    gain = 0.15 / (1 + 1j * freq / 1e6)
+    rows = ["frequency beta beta"] + [f"{f:.6e} {g.real:.9e} {g.imag:.9e}" for f, g in zip(freq, gain)]
+    (tmp_path / "model_holder_gain.txt").write_text("\n".join(rows) + "\n")
+    holder, figures = model_bench.read_holder(tmp_path)
+    first = holder.responses[1][1]
+    print(f"filtered kick after 10 ns: {first:.3e} V")
+    assert abs(first) < 0.2 * 0.15 * 1e-3
+    assert figures["holder_area_line_vns"] == pytest.approx(0.15 * -1e-3 * 2e-6 * 1e9, rel=0.03)
 
 
 def test_missing_holder_run_fails(tmp_path):

@@ -133,3 +133,7 @@ The model takes the channel's transfer with the holder closed at DC only, as sha
 ## Model shift against the port read on a reference without the holder
 
 The first model shift against the port took the train's peaks with the holder's offsets and the isolated line's peaks without them. The holder moves out by about -0.14 mV within the first 50 ns of a 2.64 fC pulse, through its integrator's output, so the model read -0.30 % where the holder's effect of the neighbours alone is about -0.09 %. The isolated line now carries each pulse's own holder response at its peak, as the transistors' isolated pulse does.
+
+## Holder gain raised in the wrong place
+
+Each pulse leaves the holder's integrator about its length times the rectifying follower's linear range, so the shift of small pulses falls only with the gain ahead of the follower. Two ways of tripling that gain were tried at typ (rate bench, 2.64 fC at 200k pulses per second, -0.094 % as the holder stands, with its estimated wire loads). Rg of 6 Meg, with Ri tripled to keep the loop's crossover, read -0.142 %: the longer rhigh string's own capacitance slowed o1's return after each pulse, and the follower stayed cut off for longer. A tail of 7.5 uA read -0.080 % and lowered the isolated peak by 1.5 %, which points at the pair's gate capacitance in moderate inversion on `out` (not measured apart). Neither is kept. The holder keeps Rg at 2 Meg and its 2.5 uA tail. The same sensitivity shows in the wire loads: 10 fF on o1 moved the shift from -0.078 to -0.094 %.
