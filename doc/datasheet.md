@@ -2,7 +2,7 @@
 
 Nagrin is one readout channel for a silicon PIN diode, built in IHP SG13G2 for an X-ray thickness gauge. It integrates the charge of each absorbed photon and returns a positive shaped peak of about 25 mV/fC above a baseline, 50 ns after the charge. You read the peak with a peak stretcher and converter, and you take its baseline from the `baseline` port. The channel runs from 3.0 to 3.6 V over -40 to 85 C, draws 4.4 mW, and reaches an equivalent noise charge of about 400 electrons with a 5 pF detector.
 
-The input device is an npn13G2 at its noise optimum (100 uA at 27 C), folded into sg13_hv PMOS cascodes. Its feedback pair is 200 fF and 1 Meg, so each pulse decays with about 200 ns at the preamplifier. A pole-zero network cancels that decay, and a CR differentiator with two active integrators makes a CR-RC² shape. A unity-gain buffer drives the converter's 2 pF. A slow servo holds the mean of `out` on `baseline`, a buffered copy of an npn replica of the preamplifier's output level.
+The input device is an npn13G2 at its noise optimum (100 uA at 27 C), folded into sg13_hv PMOS cascodes. Its feedback pair is 200 fF and 1 Meg, so each pulse decays with about 200 ns at the preamplifier. A pole-zero network cancels that decay, and a CR differentiator with two active integrators makes a CR-RC² shape. A unity-gain buffer drives the converter's 2 pF. A baseline holder keeps the quiet level of `out` on `baseline`, a buffered copy of an npn replica of the preamplifier's output level, and lets pulses move it very little, so the peak against `baseline` holds at high rates.
 
 ## Block diagram
 
@@ -13,11 +13,11 @@ The input device is an npn13G2 at its noise optimum (100 uA at 27 C), folded int
                   |                                          |
                   +------------[Cf 200 fF || Rf 1 M]---------+
                                                              |
-                                            [Cd 4 pF || Rpz 50 k]--[Rd]--+
+                                            [Cd 4 pF || Rpz 47 k]--[Rd]--+
                                                                          |
               +-------------------[Rs 500 k]-----------------------------+ sum1
               |                                                          |
-            corr <--[servo: integrator of out - baseline, 75 us]     [INT1]-->[INT2]-->[BUF]--> out
+            corr <--[holder: gain, slow-rising follower, integrator]  [INT1]-->[INT2]-->[BUF]--> out
                                     ^           ^                                              |
                                     |           +----------------------------------------------+
    iref --> bias, vref replica --> [BUF 2.5 uA]--[2k]--> baseline
@@ -29,7 +29,7 @@ The input device is an npn13G2 at its noise optimum (100 uA at 27 C), folded int
 |---|---|---|---|
 | `in` | input | 0.65 to 0.80 V | detector, npn13G2 base; the detector's signal electrons must arrive here |
 | `cal` | input | 0 to 1 V | test step through Ct; a falling step of ΔV injects Ct·ΔV of the detector's sign |
-| `out` | output | baseline to about 1.85 V | shaped pulse into a 2 pF converter input |
+| `out` | output | baseline to about 1.85 V | shaped pulse into a 2 pF converter input; its quiet level rests on `baseline` |
 | `baseline` | output | 0.73 to 0.94 V | the level `out` rests at, through 2k, into a 2 pF converter input |
 | `iref` | input | 10 uA at 27 C | bias current, proportional to absolute temperature (7.77 uA at -40 C, 11.93 uA at 85 C), trimmed to ±3 % |
 | `vdd` | supply | 3.0 to 3.6 V | every block |
@@ -42,37 +42,40 @@ The channel is judged at three corners: typ (tt, 3.3 V, 27 C), slow_cold (ss tra
 
 | Parameter | Condition | Min | Typ | Max | Unit | Source | Bench |
 |---|---|---|---|---|---|---|---|
-| Charge gain | 10 fC | 21.9 | 25.2 | 28.4 | mV/fC | extracted | function |
-| Peaking time | 10 fC, charge to peak | 41.5 | 48.7 | 58.1 | ns | extracted | function |
-| Equivalent noise charge | 5 pF, 1 nA | 352 | 401 | 442 | e rms | extracted, estimate | enc |
-| Equivalent noise charge | 5 pF, 1 nA | 341 | 393 | 435 | e rms | model, estimate | model_enc |
-| Model against transistors | ENC | -3.0 | -2.2 | -1.6 | % | model | model_enc |
-| Integral nonlinearity | 0.5 to 40 fC, of full scale | 0.20 | 0.23 | 0.24 | % | extracted | inl |
+| Charge gain | 10 fC | 21.8 | 25.1 | 28.3 | mV/fC | extracted | function |
+| Peaking time | 10 fC, charge to peak | 41.5 | 48.9 | 58.4 | ns | extracted | function |
+| Equivalent noise charge | 5 pF, 1 nA | 356 | 404 | 443 | e rms | extracted, estimate | enc |
+| Equivalent noise charge | 5 pF, 1 nA | 341 | 392 | 434 | e rms | model, estimate | model_enc |
+| Model against transistors | ENC | -4.3 | -2.8 | -1.9 | % | model | model_enc |
+| Integral nonlinearity | 0.5 to 40 fC, of full scale | 0.20 | 0.20 | 0.23 | % | extracted | inl |
 | Highest output | 40 fC | 1.80 | 1.85 | 1.85 | V | extracted | inl |
-| Undershoot | 1 us after 40 fC, of the peak | 0.076 | 0.084 | 0.141 | % | extracted | undershoot |
-| Undershoot, 10 mismatch samples | worst sample | | 0.088 | | % | extracted | undershoot |
-| Preamplifier phase margin | 2 to 10 pF detector | 75.3 | | | deg | extracted | preamp_pm |
-| Test capacitor Ct | as drawn | 18.6 | 20.5 | 22.5 | fF | extracted | testcap |
-| Test-capacitor gain against detector gain | | 0.05 | 0.05 | 0.15 | % | extracted | testcap |
+| Undershoot | 1 us after 40 fC, of the peak | 0.003 | 0.015 | 0.027 | % | extracted | undershoot |
+| Deepest lobe below the baseline | 100 ns after the peak to 1 us, 40 fC | 0 | 0.015 | 0.219 | % | extracted | undershoot |
+| Undershoot and lobe, 10 mismatch samples | worst sample | | 0.017 | | % | extracted | undershoot |
+| Preamplifier phase margin | 2 to 10 pF detector | 75.9 | | | deg | extracted | preamp_pm |
+| Test capacitor Ct with its wiring | as drawn | 18.10 | 19.99 | 21.87 | fF | extracted | testcap |
+| Test-capacitor gain against detector gain | against Ct as drawn | 0.04 | 0.05 | 0.17 | % | extracted | testcap |
+| Test-capacitor gain against detector gain | against the nominal 20 fF | -9.37 | -0.01 | 9.32 | % | extracted | testcap |
 | Baseline level | | 0.728 | 0.853 | 0.940 | V | extracted | baseline |
-| out less baseline, quiescent | | -0.08 | -0.02 | 0.03 | mV | extracted | baseline |
-| out less baseline, 10 mismatch samples | | -3.60 | | 1.39 | mV | extracted | baseline |
-| out less baseline, 30 us after power-up | | -42.6 | -35.0 | -10.4 | mV | extracted | function |
-| Power | typ only | | 4.38 | | mW | extracted | power |
-| Series white noise | referred to in | 1.60 | 1.81 | 1.98 | nV/√Hz | model, estimate | model_enc |
-| Series 1/f corner | | 68 | 199 | 428 | kHz | model, estimate | model_enc |
+| out less baseline, quiescent | | -0.005 | -0.001 | 0.001 | mV | extracted | baseline |
+| out less baseline, 10 mismatch samples | | -2.01 | | 1.38 | mV | extracted | baseline |
+| Peak against baseline at 200k pulses/s | 2.64 fC (59.5 keV), periodic | -0.142 | -0.094 | -0.047 | % | extracted | rate |
+| Peak against baseline at 200k pulses/s | 40 fC, periodic | -0.043 | -0.006 | 0.005 | % | extracted | rate |
+| Peak against baseline at 200k pulses/s | 59.5 keV line, Poisson | | -0.176 | | % | model | model_rate |
+| Settling of out onto baseline after power-up | within 1 mV | 32.2 | 49.1 | 83.4 | us | extracted | settle |
+| Power | typ only | | 4.42 | | mW | extracted | power |
+| Series white noise | referred to in | 1.60 | 1.80 | 1.97 | nV/√Hz | model, estimate | model_enc |
+| Series 1/f corner | | 64 | 210 | 397 | kHz | model, estimate | model_enc |
 | Parallel white noise | with 1 nA of leakage | 0.25 | 0.30 | 0.33 | pA/√Hz | model, estimate | model_enc |
-| Input capacitance | beside the detector | 0.21 | 0.24 | 0.28 | pF | model | model_enc |
+| Input capacitance | beside the detector | 0.21 | 0.25 | 0.28 | pF | model | model_enc |
 | Preamplifier decay | at pre | 103 | 183 | 300 | ns | model | model_enc |
-| Width of the 59.5 keV line | Fano and ENC | 2.91 | 3.35 | 3.70 | keV FWHM | model, estimate | model_enc |
-| Width of the 59.5 keV line | played, processing below | | 3.63 | | keV FWHM | model, estimate | model_rate |
-| Peak shift at 200k pulses/s | against the averaged baseline | | 0.009 | | % | model | model_rate |
-| Peak shift at 200k pulses/s | against `baseline` | | -1.13 | | % | model | model_rate |
+| Width of the 59.5 keV line | Fano and ENC | 2.91 | 3.34 | 3.70 | keV FWHM | model, estimate | model_enc |
+| Width of the 59.5 keV line | played, processing below | | 3.61 | | keV FWHM | model, estimate | model_rate |
 | Accepted pulses at 200k pulses/s | pile-up rejection below | | 92.3 | | % | model | model_rate |
-| npn13G2 VCE | from the supply ramp on | | | 1.23 | V | extracted | function |
+| npn13G2 VCE | from the supply ramp on | | | 1.22 | V | extracted | function |
 | sg13_lv device voltage | from the supply ramp on | | | 1.29 | V | extracted | function |
 
-The typical figures are the typ corner's. The sign-off run simulates mismatch and the model's rate study at typ alone. The same mismatch runs at slow_cold and fast_hot (`signoff sim signoff/nagrin.toml BENCH --corner CORNER`) read out less baseline from -3.75 to 1.38 mV and the undershoot at most 0.142 %.
+The typical figures are the typ corner's. The sign-off run simulates mismatch and the model's rate study at typ alone. The same mismatch runs at slow_cold and fast_hot (`signoff sim signoff/nagrin.toml BENCH --corner CORNER`) read out less baseline from -2.00 to 1.39 mV and the lobe at most 0.32 % (fast_hot).
 
 ## Curves
 
@@ -84,7 +87,7 @@ The shaped pulse of 10 fC at the three corners (enc bench, extracted). The pulse
 
 ![ENC](datasheet_enc.png)
 
-Left, the model's ENC against the detector capacitance at each corner (model_enc). Right, the ENC of an ideal CR-RC² at 50 ns with 5 pF against the npn13G2's collector current, from the npn table that `make npn-table` simulates. The channel runs at 100 uA at 27 C.
+Left, the model's ENC at the three detector capacitances that model_enc simulates (2, 5 and 10 pF), each through its own transfer, at each corner. The curve is not drawn beyond them, because the transfer changes with the capacitance. The model's fitted densities read 6.1 to 6.4 % under the simulated density at 2 pF (`noise_fit_residual_pct`). Right, the ENC of an ideal CR-RC² at 50 ns with 5 pF against the npn13G2's collector current, from the npn table that `make npn-table` simulates. The channel runs at 100 uA at 27 C.
 
 ![INL](datasheet_inl.png)
 
@@ -96,7 +99,7 @@ The simulated spectrum of the 59.5 keV line of an Am-241 source, 20000 pulses, i
 
 ![Rate](datasheet_rate.png)
 
-The centroid shift and the share of accepted pulses against the rate (model_rate at typ).
+The centroid shift against `baseline` and against a baseline averaged before each pulse, and the share of accepted pulses, against the rate (model_rate at typ).
 
 ![Preamplifier layout](nagrin_preamp_layout.png)
 
@@ -104,19 +107,19 @@ The drawn preamplifier with Cf, Rf and Ct, 119.45 by 53.50 um.
 
 ## Pulse processing and rate
 
-The model plays Poisson trains of the 59.5 keV line into the channel's pulse shape, its noise and its nonlinearity. It takes each peak as the largest sample within 100 ns of the photon's arrival, against a baseline averaged from 270 to 20 ns before the arrival, and it rejects every pulse with another arrival within 300 ns before or 100 ns after it. The arrival is known exactly (an ideal trigger). With this processing the line moves by 0.009 % at 200k pulses per second, and 7.7 % of the pulses are lost to pile-up (`throughput_loss_pct`).
+Take each peak against `baseline`. The baseline holder keeps the quiet level of `out` there, and a pulse moves that level only a little. Its gain stage saturates within 1 to 2 mV of the quiet level, and its rectifying follower can rise only slowly, so each pulse leaves the holder about its length times the follower's linear range instead of its area. On transistors, a periodic train at 200k pulses per second moves the settled peak against `baseline` by -0.14 % at the 59.5 keV line and -0.04 % at 40 fC at slow_cold, the worst corner (rate bench). The model, fed by the holder's simulated response to single pulses, plays Poisson trains of the line. At 200k pulses per second it reads -0.18 % against `baseline` at typ, and it agrees with the transistors on the periodic train within 0.002 %. The shift is larger for small pulses and at higher rates, because the holder's step after a pulse does not scale with its height. The model reads -0.09 % at 100k and -0.43 % at 500k pulses per second against `baseline` (model_rate at typ), so above about 230k pulses per second take the peak against a baseline averaged before each pulse, which moves by -0.06 % at 500k.
 
-Note that the servo holds the mean of `out`, not its quiet level, on `baseline`. At a rate r the quiet level therefore sits below `baseline` by r times the mean pulse area, about 1.1 % of the line's height at 200k pulses per second. A converter that takes the peak against `baseline` sees that shift, and it moves with the rate. Take the baseline from a track-and-hold of `out` that the trigger freezes before the pulse when the rate is above about 30k pulses per second, where the shift against `baseline` passes 0.2 %.
+For the spectra, the model takes each peak as the largest sample within 100 ns of the photon's arrival and rejects every pulse with another arrival within 300 ns before or 100 ns after it. The arrival is known exactly (an ideal trigger). Against a baseline averaged from 270 to 20 ns before each arrival the line moves by -0.018 % at 200k pulses per second, and 7.7 % of the pulses are lost to pile-up (`throughput_loss_pct`).
 
 ## Power-up
 
-The servo settles with a time constant of about 75 us. At power-up it winds up while vref charges, and 30 us after the supply ramp `out` rests 10 to 43 mV below `baseline` over the corners (function bench, `baseline_offset_mv`). By its time constant it comes within 5 mV of `baseline` about 0.2 ms after power-up (estimate). Wait 1 ms after power-up before you calibrate or take a pedestal.
+After the supply ramp, the preamplifier's npn charges its base through Rf, and `out` stands up to about 1 V above `baseline` for several us. The holder's integrator runs to its limit meanwhile and comes back at 17 to 24 mV/us. `out` comes within 1 mV of its final level against `baseline` 49 us after the ramp at typ, 83 us at slow_cold and 32 us at fast_hot (settle bench, with iref 2 us after the supply). Wait 100 us after power-up before you calibrate or take a pedestal.
 
 ## Application notes
 
 ### Calibrating with the test capacitor
 
-Drive `cal` from a low-impedance source (the benches use 50 ohm and 2 ns edges) that rests at a fixed level. A falling step of ΔV injects a charge of Ct·ΔV with the detector's sign, and the peak follows within 0.15 % of the gain for the same charge from the detector. Ct is a cap_cmim and carries the kit's ±10 % spread, so the test capacitor gives the gain relative to itself, not in absolute electrons. Calibrate as follows:
+Drive `cal` from a low-impedance source (the benches use 50 ohm and 2 ns edges) that rests at a fixed level. A falling step of ΔV injects a charge of Ct·ΔV with the detector's sign, and the peak follows within 0.17 % of the gain for the same charge from the detector, judged against Ct as drawn. Ct, with its wiring, is 20.0 fF at typical. It is a cap_cmim and carries the kit's ±10 % spread: 21.9 fF at slow_cold and 18.1 fF at fast_hot, so against the nominal 20 fF the calibration reads 9.3 % high and 9.4 % low there (testcap bench, `gain_error_nominal_pct`). The test capacitor therefore gives the gain relative to itself, not in absolute electrons. Calibrate as follows:
 
 1. After power-up and settling, take the pedestal: the mean of `out` less `baseline` with no signal.
 2. Apply steps of two amplitudes, for example 0.1 V and 1.0 V (2 fC and 20 fC nominal), and fit the gain and the offset of the peak against ΔV.
@@ -127,8 +130,8 @@ Keep `cal` quiet while you measure: any step on it reaches `in` through Ct.
 
 ### Choosing the detector
 
-- Capacitance: the ENC rises with the detector capacitance, about 45 e per pF above 5 pF at typ (model curve). The preamplifier is stable from 2 to 10 pF with at least 75 degrees of phase margin. Keep the connection from the diode to `in` short, because its capacitance counts as detector capacitance.
-- Leakage: the benches assume 1 nA. Its shot noise adds to the parallel noise, 18 fA/√Hz at 1 nA and rising with the square root of the leakage. Each nA also moves `pre` by 1 mV through Rf, which the servo cancels within its range. The servo output sits 0.59 V or more above ground under mismatch at every corner (baseline bench, `correction_v`), and each nA moves it down by 10 mV, which leaves room for about 40 nA more leakage in the worst sample at fast_hot. Keep the leakage under 5 nA at 85 C.
+- Capacitance: the ENC rises with the detector capacitance, about 39 e per pF from 5 to 10 pF at typ (model, each capacitance through its own transfer), and reaches 678 e at 10 pF at fast_hot. The preamplifier is stable from 2 to 10 pF with at least 75 degrees of phase margin. Keep the connection from the diode to `in` short, because its capacitance counts as detector capacitance.
+- Leakage: the benches assume 1 nA. Its shot noise adds to the parallel noise, 18 fA/√Hz at 1 nA and rising with the square root of the leakage. Each nA also moves `pre` by 1 mV through Rf, which the holder cancels within its range. The holder's output sits 0.60 V or more above ground under mismatch at every corner (baseline bench, `correction_v`), and each nA moves it down by about 10 mV, the linear servo's figure for the same Rs (not rerun for the holder). Keep the leakage under 5 nA at 85 C.
 - Polarity: the signal electrons must arrive at `in`. Connect the diode's cathode to `in` and bias its anode negative, returning the bias through the detector's ground to `vssq`.
 - Charge: the output stays linear to 0.5 % up to 40 fC, which is about 900 keV in silicon.
 

@@ -136,4 +136,4 @@ The first model shift against the port took the train's peaks with the holder's 
 
 ## Holder gain raised in the wrong place
 
-Each pulse leaves the holder's integrator about its length times the rectifying follower's linear range, so the shift of small pulses falls only with the gain ahead of the follower. Two ways of tripling that gain were tried at typ (rate bench, 2.64 fC at 200k pulses per second, -0.094 % as the holder stands, with its estimated wire loads). Rg of 6 Meg, with Ri tripled to keep the loop's crossover, read -0.142 %: the longer rhigh string's own capacitance slowed o1's return after each pulse, and the follower stayed cut off for longer. A tail of 7.5 uA read -0.080 % and lowered the isolated peak by 1.5 %, which points at the pair's gate capacitance in moderate inversion on `out` (not measured apart). Neither is kept. The holder keeps Rg at 2 Meg and its 2.5 uA tail. The same sensitivity shows in the wire loads: 10 fF on o1 moved the shift from -0.078 to -0.094 %.
+Each pulse leaves the holder's integrator about its length times the rectifying follower's linear range, so the shift of small pulses falls only with the gain ahead of the follower. Two ways of tripling that gain were tried at typ (rate bench, 2.64 fC at 200k pulses per second, -0.094 % as the holder stands, with its estimated wire loads). Rg of 6 Meg, with Ri tripled to keep the loop's crossover, read -0.142 %: the longer rhigh string's own capacitance slowed o1's return after each pulse, and the follower stayed cut off for longer. A tail of 7.5 uA read -0.080 % and lowered the isolated peak by 1.5 %, which points at the pair's gate capacitance in moderate inversion on `out` (not measured apart). Neither is kept. The holder keeps Rg at 2 Meg and its 2.5 uA tail. The estimated wire loads, the holder's own (10 fF on o1, da, tail and s) and the bias lines' added with them, moved the shift from -0.078 to -0.094 %; the two were not run apart.
