@@ -28,9 +28,9 @@ The preamplifier (`nagrin_preamp`, with Cf, Rf, Ct and Cc) is drawn, and every c
   iref (10 uA at 27 C, PTAT) --> bias: cascoded mirrors, filtered gate lines, vref replica and filter
 ```
 
-A baseline holder (`nagrin_holder`) keeps the quiet level of `out` on `baseline`, not its mean. Its gain stage, a PMOS pair with 2 Meg between its outputs, compares `out` with `baseline` and drives a PMOS follower that can rise only at 60 mV/us into 2 pF and falls at once. An integrator (2 Meg and 5.5 pF) of that follower against its twin on the reference side feeds 500k into the first integrator's summing node. Offsets of a few mV are corrected linearly, within the gain stage's linear range of 1 to 2 mV. A pulse drives the gain stage to its limit and cuts the follower off, so each pulse leaves the integrator about its length times the follower's 35 mV of linear range, divided by the gain of 17 to 31, instead of its whole area. The holder closes with 69.6 degrees of phase margin at worst.
+A baseline holder (`nagrin_holder`) keeps the quiet level of `out` on `baseline`, not its mean. Its gain stage, a PMOS pair with 2 Meg between its outputs, compares `out` with `baseline` and drives a PMOS follower that can rise only at 60 mV/us into 2 pF and falls at once. An integrator (2 Meg and 5.5 pF) of that follower against its twin on the reference side feeds 500k into the first integrator's summing node. Offsets of a few mV are corrected linearly, within the gain stage's linear range of 1 to 2 mV. A pulse drives the gain stage to its limit and cuts the follower off, so each pulse leaves the integrator about its length times the follower's 35 mV of linear range, divided by the gain (17 at fast_hot to 31 at slow_cold, from scratch runs of the baseline bench), instead of its whole area. The holder closes with 69.6 degrees of phase margin at worst.
 
-At 200k pulses per second the settled peak against `baseline` moves by -0.14 % at the 59.5 keV line and -0.04 % at 40 fC at slow_cold, its worst corner, where the linear servo that the holder replaces moved it by -1.13 % at typ. The holder's own step after a pulse is larger for small pulses in proportion to their height, so the shift grows as the charge falls and as the rate rises. After power-up, `out` comes within 1 mV of its final level against `baseline` 32 to 83 us after the supply ramp.
+At 200k pulses per second the settled peak against `baseline` moves by -0.14 % at the 59.5 keV line and -0.04 % at 40 fC at slow_cold, its worst corner, where the linear servo that the holder replaces moved it by -1.13 % at typ. The holder's step after a pulse hardly changes with the pulse's height, so in proportion it is largest for small pulses, and the shift grows as the charge falls and as the rate rises. After power-up, `out` comes within 1 mV of its final level against `baseline` 32 to 83 us after the supply ramp.
 
 The first integrator is inverting, and its summing node is the differentiator's return, so Rd's pulse current never reaches the vref filter. Its gain is its rppd feedback resistor over the rhigh Rd, which cancels the corner spread of the differentiator's rhigh time constant in the peak.
 
