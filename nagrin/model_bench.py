@@ -30,6 +30,7 @@ HOLDER_TIMES_S = (1e-6, 26e-6, 51e-6, 76e-6)
 HOLDER_RECORD_S = 24e-6
 HOLDER_STEP_S = 10e-9
 LINE_CHARGE_FC = 2.64
+TRAIN_CHARGES_FC = (LINE_CHARGE_FC, 40.0)
 TRAIN_PERIOD_S = post.RATE_PERIOD_S
 
 # pulse-height processing: baseline averaged from 270 to 20 ns before the trigger, pile-up rejection
@@ -276,12 +277,12 @@ def _shift_pct(train, isolated):
 def rate_bench(folder):
     # block runs side by side: the slow transients first
     with ThreadPoolExecutor(max_workers=3) as pool:
-        trains = [pool.submit(transistor_train, folder, charge) for charge in (LINE_CHARGE_FC, 40.0)]
+        trains = [pool.submit(transistor_train, folder, charge) for charge in TRAIN_CHARGES_FC]
         holder_run = pool.submit(holder_response, folder)
         noise, input_capacitance, _, transfer, _ = block_models(folder)
         gain, charges = charge_gain(folder)
         holder, holder_figures = holder_run.result()
-        transistors = {charge: job.result() for charge, job in zip((LINE_CHARGE_FC, 40.0), trains)}
+        transistors = {charge: job.result() for charge, job in zip(TRAIN_CHARGES_FC, trains)}
 
     # positive pulses, the output noise at 5 pF and the pulse template
     _, peak = model.impulse_peak(transfer)
@@ -349,7 +350,7 @@ def rate_bench(folder):
         for energy, first, second in zip(0.5 * (edges[1:] + edges[:-1]), counts_isolated, counts_rate):
             writer.writerow([f"{energy:.3f}", first, second])
 
-    (line_model, line_transistors), (full_model, full_transistors) = comparison[LINE_CHARGE_FC], comparison[40.0]
+    (line_model, line_transistors), (full_model, full_transistors) = (comparison[charge] for charge in TRAIN_CHARGES_FC)
     return {
         "peak_shift_pct": row["shift_port_pct"],
         "peak_shift_local_pct": row["shift_local_pct"],

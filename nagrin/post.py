@@ -162,10 +162,10 @@ def rate(folder):
     change, spread = measure.rate_shift(peaks)
 
     # quiet level against the port just before the first and the last pulse
-    quiet = data["v(out)"] - data["v(baseline)"]
-    first = _near({"time": data["time"], "quiet": quiet}, "quiet", RATE_FIRST_S - 0.1e-6, RATE_FIRST_S - GUARD_S)
+    quiet = {"time": data["time"], "level": data["v(out)"] - data["v(baseline)"]}
+    first = _near(quiet, "level", RATE_FIRST_S - 0.1e-6, RATE_FIRST_S - GUARD_S)
     last_charge = RATE_FIRST_S + (len(peaks) - 1) * RATE_PERIOD_S
-    last = _near({"time": data["time"], "quiet": quiet}, "quiet", last_charge - 0.1e-6, last_charge - GUARD_S)
+    last = _near(quiet, "level", last_charge - 0.1e-6, last_charge - GUARD_S)
     return {
         "peak_change_pct": change,
         "settled_spread_pct": spread,
@@ -269,7 +269,8 @@ def preamp(folder):
 
 
 BENCHES = {bench.__name__: bench for bench in
-           (function, enc, inl, undershoot, testcap, power, baseline, rate, settle, preamp_pm, shaper_pm, holder_pm, replica_pm, preamp)}
+           (function, enc, inl, undershoot, testcap, power, baseline, rate, settle, preamp_pm, shaper_pm, holder_pm,
+            replica_pm, preamp)}
 
 
 def print_figures(figures):
