@@ -858,7 +858,8 @@ def with_holder(train, holder, peak_delay):
 def isolated_with_holder(train, holder, peak_delay):
     """Heights of an isolated line with each pulse's own holder response at its peak added."""
     grid = np.arange(holder.responses.shape[1]) * holder.step
-    own = np.array([np.interp(peak_delay, grid, row) for row in holder.rows(train.charges)])
+    at_peak = np.array([np.interp(peak_delay, grid, response) for response in holder.responses])
+    own = holder.weights(train.charges) @ at_peak
     return train.heights + own[train.accepted_mask]
 
 

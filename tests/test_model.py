@@ -741,3 +741,12 @@ def test_periodic_peaks_carry_the_holder():
 def test_holder_response_validates(step, charges, responses, message):
     with pytest.raises(ValueError, match=message):
         model.HolderResponse(step, charges, responses)
+
+
+def test_isolated_line_carries_each_pulse_own_response(shaper_template):
+    holder = model.HolderResponse(10e-9, [2e-15, 4e-15], [np.linspace(-1e-3, 0, 50), np.linspace(-3e-3, 0, 50)])
+    line = model.isolated_line(np.random.default_rng(14), 200, AM241_EV, shaper_template, None, None,
+                               model.Processing(reference="absolute"))
+    delay = 47e-9
+    own = [model.holder_offsets(holder, [0.0], [charge], [delay])[0] for charge in line.charges]
+    assert model.isolated_with_holder(line, holder, delay) == pytest.approx(line.heights + np.array(own), rel=1e-12)
