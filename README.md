@@ -198,7 +198,7 @@ The whole chain, detector to code, runs on transistors with the logic in the sam
 | Code at slow_cold | 14 | 21 | 33 | 54 | 85 | 116 | 167 | 218 | 268 | 318 | 368 | 418 |
 | Code at fast_hot | 10 | 14 | 21 | 37 | 58 | 80 | 115 | 149 | 184 | 218 | 252 | 287 |
 
-The INL misses at every corner. The discriminator fires for 0.5 fC after its peak (41.1 ns at typ), so the stretcher holds a level below the peak and the code reads about 3 codes under the line, and each code may also lie one count either side of its mean with the clock's phase, 0.24 to 0.35 % of full scale. Three attempts are recorded in doc/attempts/chain_inl.md, and the row is on the pending list. The back end and the logic together take 0.60 + 0.33 = 0.93 mW at typ, under the 1.5 mW of their budget.
+The INL misses at every corner. The discriminator fires for 0.5 fC after its peak (41.1 ns at typ), so the stretcher holds a level below the peak and the code reads about 3 codes under the line. The codes also bow, by +0.39 to +0.62 % of full scale at 10 to 15 fC and -0.37 to -0.45 % at 40 fC (`doc/datasheet_code.png`), because the held level overshoots the peak of `out` by an amount that does not scale with the charge. That overshoot was seen in a scratch run that played the channel's transistor waveforms into the back end on transistors at typ, which is not kept in the project, and the chain bench does not save the held level. The row is therefore missed without 0.5 fC too, since the codes of the table above, fitted from 1 to 40 fC alone, deviate by 0.77, 0.60 and 0.59 % at typ, slow_cold and fast_hot. Each code may also lie one count either side of its mean with the clock's phase, 0.24 to 0.35 % of full scale. Three attempts are recorded in doc/attempts/chain_inl.md, and the row is on the pending list. The back end and the logic together take 0.60 + 0.33 = 0.93 mW at typ, under the 1.5 mW of their budget.
 
 The logic is checked by its Icarus testbench around a behavioural model of the analog side (`python3 -m nagrin.logic_bench`: 367 seeded cases of 0.5 to 40 fC, pile-up, above full scale, photons during the recovery and hit held high, each code within one count of the model) and by a reset test that fails on any unknown output, with the clock running and stopped. It goes through the kit's stock OpenROAD flow (`flow/run.sh`), which routes it with no violation and times it at the slow and fast Liberty with a 5 % derate. The routed logic has 174 cells with 29 flops and no routing violation. Its worst slacks with the 5 % derate are 0.279 ns setup and 0.220 ns hold at the slow Liberty and 1.248 ns setup and 0.064 ns hold at the fast Liberty, and it takes 0.330 mW at the gauge's workload of 200k events per second (0.164 mW idle) at the typical Liberty (`signoff sim signoff/nagrin.toml logic_flow`). The testbench reads no failure over its 367 cases, and the reset test no unknown or unsafe output over 2191 samples (`signoff sim signoff/nagrin.toml logic`). The planted logic fault, the run-down count not cleared (`tests/faults/count_not_cleared.patch`), is caught by `logic_failures`, and the planted circuit fault, the run-down current's copy ten times wider (`tests/faults/rundown_mirror_decade.patch`), by `rundown_copy` on the interface bench, a run of a few seconds a corner, which reads +838 % under it at typ. Without the fault the run-down sink copies a quarter of its reference within -0.97 % (slow_cold), -0.28 % (typ) and +0.25 % (fast_hot) against a row of ±5 %, which keeps the code span at fast_hot over 255 codes and the full-scale conversion at slow_cold under 1.3 us (`signoff sim signoff/nagrin.toml interface --corner C`).
 

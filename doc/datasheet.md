@@ -140,7 +140,7 @@ The figures below are from `signoff sim signoff/nagrin.toml BENCH --corner C` on
 | Back-end power | full-scale event every 1.6 us | 0.60 | 0.43 | 0.78 | mW | extracted | chain |
 | Logic power | 200k events per second, typical Liberty | 0.33 | | | mW | routed | logic_flow |
 
-The codes of each charge are in the README's results. A small pulse reads low, because the discriminator fires after its peak and the hold capacitor follows `out` until then: 0.5 fC reads about 3 codes under the straight line.
+The codes of each charge are in the README's results. A small pulse reads low, because the discriminator fires after its peak and the hold capacitor follows `out` until then: 0.5 fC reads about 3 codes under the straight line. The codes also bow, by +0.39 to +0.62 % of full scale at 10 to 15 fC and -0.37 to -0.45 % at 40 fC (the code curve above), because the held level overshoots the peak of `out` by an amount that does not scale with the charge. The INL is therefore missed without 0.5 fC too: fitted from 1 to 40 fC alone, the same codes deviate by 0.77, 0.60 and 0.59 % of full scale at typ, slow_cold and fast_hot.
 
 The code per fC follows the run-down current, which is PTAT: it is highest at slow_cold and lowest at fast_hot. Calibrate the conversion gain with the test capacitor at the temperature of use, as for the channel. The offset of about 9 to 13 codes is the held level's own offset plus the latency of the `done` synchroniser.
 
@@ -163,7 +163,7 @@ Drive `cal` from a low-impedance source (the benches use 50 ohm and 2 ns edges) 
 3. Fix the absolute scale once with a known X-ray line, for example the 59.5 keV line of Am-241, which gives 16528 electron-hole pairs (2.648 fC) in silicon.
 4. Repeat steps 1 and 2 over temperature to track the gain, which moves by up to 13 % between the corners.
 
-Keep `cal` quiet while you measure: any step on it reaches `in` through Ct.
+Keep `cal` quiet while you measure: any step on it reaches `in` through Ct. Each return of `cal` to its rest level is a rising step, which injects the opposite charge and swings `out` below `baseline`. The baseline holder's follower falls at once by design, so it takes that swing as a move of the baseline, and a peak taken against `baseline` reads high until the holder has come back. Let `cal` rest 100 us after each return before the next step, as after power-up. The testcap bench applies a single falling step from rest, so its figures hold for steps taken that way.
 
 ### Choosing the detector
 
